@@ -1,0 +1,49 @@
+# rostercells: every target calls tools; recipes hold no logic of their own.
+SHELL       := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+PDK_ROOT    ?= /opt/pdk
+export PDK_ROOT
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# Magic in batch, always under a time limit.
+MAGIC       := timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC)
+
+# Targets named like folders (layout, ...) must be phony, or make calls them
+# up to date and builds nothing.
+.PHONY: all layout test tests signoff signoff-library signoff-ldo pending clean relock
+
+all: layout signoff
+
+layout:
+	mkdir -p build/mag build/log
+	$(MAGIC) layout/library.tcl > build/log/layout-library.txt 2>&1 \
+	  || { tail -30 build/log/layout-library.txt; exit 1; }
+
+# One signoff run a configuration; only PASS or OPEN lets make go on.
+signoff: signoff-library signoff-ldo
+
+# (Phony targets take no pattern rule, so each is written out.)
+SIGNOFF_RUN = signoff run signoff/$(1).toml 2>&1 | tee build/log/signoff-$(1).txt; \
+	tail -n 1 build/log/signoff-$(1).txt | grep -Eq '^SIGNOFF (PASS|OPEN) '
+
+signoff-library: layout
+	$(call SIGNOFF_RUN,library)
+
+signoff-ldo: layout
+	$(call SIGNOFF_RUN,ldo)
+
+tests:
+	tclsh tests/run.tcl
+
+test: tests signoff pending
+
+pending:
+	@echo "== signoff/pending: items not built or not met yet"
+	@cat signoff/pending
+
+# Re-lock from the shared lock folder: make relock LOCK=path/to/lock
+relock:
+	@test -n "$(LOCK)" || { echo "usage: make relock LOCK=<shared lock folder>"; exit 2; }
+	tools/relock.sh $(LOCK)
+
+clean:
+	rm -rf build

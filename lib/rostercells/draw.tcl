@@ -1,0 +1,124 @@
+# Drawing helpers shared by the leaf cells: argument checks (pure Tcl, so
+# tclsh can test them) and painting in nm on Magic's 5 nm internal grid.
+namespace eval rostercells {
+    # Folder that every cell is saved into.
+    variable magdir build/mag
+}
+
+# length_nm CELL ARG VALUE MIN MAX: VALUE in um, checked to be a number on
+# the grid within MIN..MAX nm; returns it in nm. The error names the argument
+# and the limit, and nothing has been drawn yet.
+proc rostercells::length_nm {cell arg value min max} {
+    if {![string is double -strict $value]} {
+        error "$cell: $arg = '$value' is not a number (um)"
+    }
+    set nm [expr {$value * 1000.0}]
+    set grid [rule grid]
+    set steps [expr {round($nm / $grid)}]
+    if {abs($nm - $steps * $grid) > 1e-6} {
+        error "$cell: $arg = $value um is off the [format %.3f [expr {$grid / 1000.0}]] um grid"
+    }
+    set nm [expr {$steps * $grid}]
+    if {$nm < $min} {
+        error "$cell: $arg = $value um is below the minimum [format %g [expr {$min / 1000.0}]] um"
+    }
+    if {$nm > $max} {
+        error "$cell: $arg = $value um is above the maximum [format %g [expr {$max / 1000.0}]] um"
+    }
+    return $nm
+}
+
+# count CELL ARG VALUE MIN MAX: a whole number within MIN..MAX.
+proc rostercells::count {cell arg value min max} {
+    if {![string is integer -strict $value]} {
+        error "$cell: $arg = '$value' is not a whole number"
+    }
+    if {$value < $min} {
+        error "$cell: $arg = $value is below the minimum $min"
+    }
+    if {$value > $max} {
+        error "$cell: $arg = $value is above the maximum $max"
+    }
+    return [expr {int($value)}]
+}
+
+# cell_name CELL NAME: a Magic cell name of letters, digits and underscores.
+proc rostercells::cell_name {cell name} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        error "$cell: name = '$name' is not a cell name (a letter, then letters, digits or _)"
+    }
+    return $name
+}
+
+# ---- painting (Magic only) ----
+
+# begin NAME: a new empty edit cell NAME, never read from disk.
+proc rostercells::begin {name} {
+    # Leave the cell before deleting an older copy of it from memory.
+    load rostercells_scratch
+    if {[lsearch -exact [cellname list allcells] $name] >= 0} {
+        cellname delete $name
+    }
+    cellname create $name
+    load $name
+    snap internal
+    box values 0 0 0 0
+}
+
+# rect LAYER X0 Y0 X1 Y1: paints one rectangle given in nm.
+proc rostercells::rect {layer x0 y0 x1 y1} {
+    set g [rule grid]
+    foreach v [list $x0 $y0 $x1 $y1] {
+        if {$v % $g != 0} {
+            error "rostercells: coordinate $v nm of $layer is off the grid"
+        }
+    }
+    box values [expr {min($x0,$x1) / $g}] [expr {min($y0,$y1) / $g}] \
+        [expr {max($x0,$x1) / $g}] [expr {max($y0,$y1) / $g}]
+    paint $layer
+}
+
+# pin NAME INDEX LAYER X0 Y0 X1 Y1: a port label over a painted rectangle.
+proc rostercells::pin {name index layer x0 y0 x1 y1} {
+    set g [rule grid]
+    box values [expr {$x0 / $g}] [expr {$y0 / $g}] [expr {$x1 / $g}] [expr {$y1 / $g}]
+    label $name center $layer
+    port make $index
+}
+
+# finish NAME: writes magdir/NAME.mag.
+proc rostercells::finish {name} {
+    variable magdir
+    file mkdir $magdir
+    select clear
+    # `save PATH` renames the cell to PATH: save by bare name from the folder.
+    set here [pwd]
+    cd $magdir
+    set failed [catch {save $name} msg]
+    cd $here
+    if {$failed} { error "rostercells: saving $name: $msg" }
+}
+
+# snap_down V: V rounded down to the grid.
+proc rostercells::snap_down {v} {
+    set g [rule grid]
+    return [expr {int(floor(double($v) / $g)) * $g}]
+}
+
+# contacts FROM TO SIZE SPACE: lower edges of as many SIZE cuts at pitch
+# SIZE+SPACE as fit in FROM..TO, centred on the grid. At least one cut must fit.
+proc rostercells::contacts {from to size space} {
+    set span [expr {$to - $from}]
+    if {$span < $size} {
+        error "rostercells: $span nm holds no $size nm cut"
+    }
+    set pitch [expr {$size + $space}]
+    set n [expr {($span - $size) / $pitch + 1}]
+    set used [expr {$size + ($n - 1) * $pitch}]
+    set start [expr {$from + [snap_down [expr {($span - $used) / 2}]]}]
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend out [expr {$start + $i * $pitch}]
+    }
+    return $out
+}

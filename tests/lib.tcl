@@ -1,0 +1,56 @@
+# A small test harness for tclsh: `check NAME BODY` runs BODY, which passes by
+# returning without error. `miss NAME REASON BODY` is a listed miss: a case
+# that fails now, is kept, is printed, and does not fail the run.
+namespace eval t {
+    variable passed 0
+    variable failed 0
+    variable misses {}
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+proc t::check {name body} {
+    variable passed
+    variable failed
+    if {[catch {uplevel 1 $body} msg]} {
+        incr failed
+        puts "FAIL $name: $msg"
+    } else {
+        incr passed
+        puts "ok   $name"
+    }
+}
+
+proc t::miss {name reason body} {
+    variable misses
+    if {[catch {uplevel 1 $body} msg]} {
+        lappend misses "$name: $reason ($msg)"
+        puts "MISS $name: $reason"
+    } else {
+        error "listed miss $name now passes: take it off the list"
+    }
+}
+
+proc t::expect_equal {got want {what value}} {
+    if {$got ne $want} { error "$what: got '$got', want '$want'" }
+}
+
+proc t::expect_match {pattern text {what text}} {
+    if {![regexp -- $pattern $text]} { error "$what '$text' does not match /$pattern/" }
+}
+
+# magic_batch SCRIPT: runs SCRIPT in Magic in batch under a time limit and
+# returns what it printed. A time-out or a missing Magic is an error.
+proc t::magic_batch {script} {
+    variable root
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    if {![file exists $rc]} { error "no Magic rc file at $rc" }
+    set f [file join $root build test script_[pid].tcl]
+    file mkdir [file dirname $f]
+    set fh [open $f w]
+    puts $fh $script
+    puts $fh "quit -noprompt"
+    close $fh
+    set out [exec -ignorestderr timeout 600 magic -dnull -noconsole -rcfile $rc $f 2>@1]
+    file delete $f
+    return $out
+}

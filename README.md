@@ -1,0 +1,56 @@
+# rostercells
+
+A Magic Tcl library of hand-drawn leaf cells and tiling procedures on SKY130
+thick-oxide (g5v0d10v5) devices.
+It is proved on a capacitor-less LDO: VIN 3.3 to 4.5 V, VOUT 3.0 V, 100 uA to
+10 mA, 100 pF on chip.
+A bootstrapped sampling switch supplied by the LDO follows.
+
+Every leaf cell is a Tcl proc that paints rectangles at coordinates it
+computes from its parameters and from `lib/rostercells/rules.tcl`.
+No kit cell and no kit device generator is used.
+
+## Commands
+
+    make          layouts, views and one signoff run a configuration
+    make test     the tests: tests/run.tcl, then one signoff run a configuration
+
+`make test` fails unless each signoff verdict is PASS or OPEN, and prints
+signoff/pending, the list of what is not built or not met yet.
+
+## Tools the project needs
+
+- `signoff`, the sign-off command of this machine: `signoff run signoff/NAME.toml`.
+  It judges DRC, LVS, extraction, LEF, the specification's rows over corners
+  and mismatch, and the planted faults.
+  Its last line is the verdict.
+  Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on
+  signoff/pending.
+- Magic 8.3 (drawing, extraction, GDS), netgen, ngspice 45, KLayout, tclsh 8.6,
+  GNU make, and the sky130A kit under `$PDK_ROOT` (default /opt/pdk).
+
+`.ci/run` installs the Debian packages it uses and runs `make test`.
+
+## Layout of the repository
+
+    lib/rostercells/   the library (Tcl package rostercells): rules.tcl, draw.tcl, leaf/
+    layout/            Magic Tcl scripts that build cells from the library
+    cells/             hand-written SPICE schematics, one a cell
+    benches/           ngspice decks that signoff runs
+    signoff/           configurations, the locked limits and the pending list
+    tests/             tclsh tests (tests/run.tcl)
+    doc/               review table and reports
+    tools/relock.sh    copies the locked files in: make relock LOCK=<shared lock folder>
+
+## Using a leaf cell
+
+In Magic, with the sky130A rc file:
+
+    lappend auto_path /path/to/rostercells/lib
+    package require rostercells
+    set rostercells::magdir build/mag
+    rostercells::pass_finger 10              ;# W = 10 um, L = 0.5 um
+    rostercells::nmos_unit 2 1 2 my_nmos     ;# W, L in um, 2 fingers, cell name
+
+A bad argument stops the call with an error naming the argument and its
+limit, before anything is drawn or written.
