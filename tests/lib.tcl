@@ -54,3 +54,43 @@ proc t::magic_batch {script} {
     file delete $f
     return $out
 }
+
+# leaf_args LABEL CASES: bad-input cases of leaf procs, all in one Magic
+# session. CASES is a list of: id proc arguments expectation, where the
+# expectation is ok (the cell is drawn: one .mag) or the text the error must
+# contain (nothing written: no .mag).
+proc t::leaf_args {label cases} {
+    variable root
+    set out [file join $root build test $label]
+    file delete -force $out
+    set script "lappend auto_path [list [file join $root lib]]\npackage require rostercells\n"
+    foreach {id proc argv expect} $cases {
+        append script [string map [list @ID@ $id @DIR@ [file join $out $id] @PROC@ $proc @ARGV@ [list $argv]] {
+set rostercells::magdir @DIR@
+set rc [catch {rostercells::@PROC@ {*}@ARGV@} msg]
+puts [list RESULT @ID@ $rc $msg [llength [glob -nocomplain -directory @DIR@ *.mag]]]
+}]
+    }
+    set results [dict create]
+    foreach line [split [magic_batch $script] \n] {
+        if {[lindex $line 0] eq "RESULT"} {
+            dict set results [lindex $line 1] [lrange $line 2 end]
+        }
+    }
+    foreach {id proc argv expect} $cases {
+        check "$label $id: $proc $argv" {
+            if {![dict exists $results $id]} { error "Magic printed no result" }
+            lassign [dict get $results $id] rc msg nmag
+            if {$expect eq "ok"} {
+                expect_equal $rc 0 "return code ($msg)"
+                expect_equal $nmag 1 ".mag files written"
+            } else {
+                expect_equal $rc 1 "return code"
+                if {[string first $expect $msg] < 0} {
+                    error "error '$msg' does not contain '$expect'"
+                }
+                expect_equal $nmag 0 ".mag files written after a refused call"
+            }
+        }
+    }
+}

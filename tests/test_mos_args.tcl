@@ -1,4 +1,4 @@
-# Bad input to the leaf cells: each case just past its limit stops with an
+# Bad input to pass_finger, nmos_unit and pmos_unit: each case just past its limit stops with an
 # error that names the argument and the limit, and writes no .mag; the value
 # at the limit draws the cell. All cases run in one Magic session.
 
@@ -33,34 +33,4 @@ set cases {
     pu_missing       pmos_unit   {}                {an argument is missing}
 }
 
-set out [file join $t::root build test leaf_args]
-file delete -force $out
-set script "lappend auto_path [list [file join $t::root lib]]\npackage require rostercells\n"
-foreach {id proc argv expect} $cases {
-    append script [string map [list @ID@ $id @DIR@ [file join $out $id] @PROC@ $proc @ARGV@ [list $argv]] {
-set rostercells::magdir @DIR@
-set rc [catch {rostercells::@PROC@ {*}@ARGV@} msg]
-puts [list RESULT @ID@ $rc $msg [llength [glob -nocomplain -directory @DIR@ *.mag]]]
-}]
-}
-set results [dict create]
-foreach line [split [t::magic_batch $script] \n] {
-    if {[lindex $line 0] eq "RESULT"} {
-        dict set results [lindex $line 1] [lrange $line 2 end]
-    }
-}
-
-foreach {id proc argv expect} $cases {
-    t::check "leaf args $id: $proc $argv" {
-        if {![dict exists $results $id]} { error "Magic printed no result" }
-        lassign [dict get $results $id] rc msg nmag
-        if {$expect eq "ok"} {
-            t::expect_equal $rc 0 "return code ($msg)"
-            t::expect_equal $nmag 1 ".mag files written"
-        } else {
-            t::expect_equal $rc 1 "return code"
-            t::expect_match [string map {( \\( ) \\) . \\.} $expect] $msg "error"
-            t::expect_equal $nmag 0 ".mag files written after a refused call"
-        }
-    }
-}
+t::leaf_args leaf_args $cases
