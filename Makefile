@@ -9,7 +9,7 @@ MAGIC       := timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC)
 
 # Targets named like folders (layout, ...) must be phony, or make calls them
 # up to date and builds nothing.
-.PHONY: all layout test tests signoff signoff-library signoff-ldo pending clean relock
+.PHONY: all layout test tests signoff signoff-library signoff-ldo pending clean relock check-taps
 
 all: layout signoff
 
@@ -34,7 +34,17 @@ signoff-ldo: layout
 tests:
 	tclsh tests/run.tcl
 
-test: tests signoff pending
+# Stand-in LVS of the device-less guard pieces (signoff's lvs refuses a
+# schematic with no device; see signoff/pending).
+GUARD_PIECES := guard_edge_p guard_corner_p guard_edge_n guard_corner_n \
+                guard_edge_p_l0p36 guard_edge_n_l0p36
+check-taps: layout
+	signoff extract signoff/library.toml $(GUARD_PIECES)
+	for c in $(GUARD_PIECES); do \
+	  tclsh lib/rostercells/check/wires.tcl $$c build/extracted/$$c.spice cells/$$c.spice || exit 1; \
+	done
+
+test: tests check-taps signoff pending
 
 pending:
 	@echo "== signoff/pending: items not built or not met yet"

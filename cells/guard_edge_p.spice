@@ -1,0 +1,4 @@
+* guard_edge_p: a p+ substrate tap piece of a guard ring. A tap is a wire:
+* the piece holds no device. Port G is the ring's net.
+.subckt guard_edge_p G
+.ends
