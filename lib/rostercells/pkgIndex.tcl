@@ -1,10 +1,14 @@
-# Tcl package index of rostercells: the rule table, the drawing helpers and
-# the leaf cells. Loaded in Magic (layouts) and in tclsh (argument checks).
+# Tcl package index of rostercells: the rule table, the drawing helpers, the
+# .mag reader, the leaf cells and the tilers. Loaded in Magic (layouts) and in
+# tclsh (argument checks, the ring check).
 package ifneeded rostercells 0.1 [list apply {dir {
-    source [file join $dir rules.tcl]
-    source [file join $dir draw.tcl]
-    foreach f [lsort [glob -nocomplain -directory [file join $dir leaf] *.tcl]] {
-        source $f
+    foreach f {rules.tcl draw.tcl mag.tcl wire.tcl} {
+        source [file join $dir $f]
+    }
+    foreach sub {leaf tile} {
+        foreach f [lsort [glob -nocomplain -directory [file join $dir $sub] *.tcl]] {
+            source $f
+        }
     }
     package provide rostercells 0.1
 }} $dir]
