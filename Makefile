@@ -9,7 +9,7 @@ MAGIC       := timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC)
 
 # Targets named like folders (layout, ...) must be phony, or make calls them
 # up to date and builds nothing.
-.PHONY: all layout test tests signoff signoff-library signoff-ldo pending clean relock check-taps
+.PHONY: all layout test tests signoff signoff-library signoff-ldo pending clean relock check-taps check-rings
 
 all: layout signoff
 
@@ -44,7 +44,11 @@ check-taps: layout
 	  tclsh lib/rostercells/check/wires.tcl $$c build/extracted/$$c.spice cells/$$c.spice || exit 1; \
 	done
 
-test: tests check-taps signoff pending
+# The ring-continuity check on every ringed cell of build/mag.
+check-rings: layout
+	tclsh lib/rostercells/check/ring.tcl --all build/mag
+
+test: tests check-taps check-rings signoff pending
 
 pending:
 	@echo "== signoff/pending: items not built or not met yet"

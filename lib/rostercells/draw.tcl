@@ -97,6 +97,9 @@ proc rostercells::finish {name} {
     set failed [catch {save $name} msg]
     cd $here
     if {$failed} { error "rostercells: saving $name: $msg" }
+    # Where each cell was written, for tilers that read a cell's ports back.
+    variable saved_in
+    set saved_in($name) [file normalize $magdir]
 }
 
 # snap_down V: V rounded down to the grid.

@@ -13,7 +13,10 @@
 # subcell, no ring or nothing guarded is a failure, never a pass.
 #
 #   tclsh lib/rostercells/check/ring.tcl CELL.mag [SEARCH_DIR ...]
-# prints "pass CELL: ..." or "fail CELL: ..." and exits 0 or 1.
+#   tclsh lib/rostercells/check/ring.tcl --all DIR
+# prints "pass CELL: ..." or "fail CELL: ..." a cell and exits 0, or 1 on
+# any failure. --all checks every .mag in DIR that places a guard_ piece
+# directly, and fails when there is none.
 
 source [file join [file dirname [file normalize [info script]]] .. mag.tcl]
 namespace eval rostercells::check {}
@@ -136,16 +139,12 @@ proc rostercells::check::ring {path dirs} {
     return $out
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] < 1} {
-        puts stderr "usage: tclsh ring.tcl CELL.mag \[SEARCH_DIR ...\]"
-        exit 2
-    }
-    set path [lindex $argv 0]
+# check_file PATH DIRS: one line "pass CELL: ..." or "fail CELL: ...", and
+# 1 when it passed.
+proc rostercells::check::check_file {path dirs} {
     set cell [file rootname [file tail $path]]
-    if {[catch {rostercells::check::ring $path [lrange $argv 1 end]} res]} {
-        puts "fail $cell: $res"
-        exit 1
+    if {[catch {ring $path $dirs} res]} {
+        return [list 0 "fail $cell: $res"]
     }
     set bad 0
     set texts {}
@@ -154,6 +153,37 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         if {$verdict ne "pass"} { set bad 1 }
         lappend texts $text
     }
-    puts "[expr {$bad ? "fail" : "pass"}] $cell: [join $texts {; }]"
-    exit $bad
+    return [list [expr {!$bad}] "[expr {$bad ? "fail" : "pass"}] $cell: [join $texts {; }]"]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] < 1 || ([lindex $argv 0] eq "--all" && [llength $argv] != 2)} {
+        puts stderr "usage: tclsh ring.tcl CELL.mag \[SEARCH_DIR ...\] | --all DIR"
+        exit 2
+    }
+    if {[lindex $argv 0] eq "--all"} {
+        set dir [lindex $argv 1]
+        set files {}
+        foreach f [lsort [glob -nocomplain -directory $dir *.mag]] {
+            set fh [open $f r]
+            set text [read $fh]
+            close $fh
+            if {[regexp -line {^use guard_} $text]} { lappend files $f }
+        }
+        if {![llength $files]} {
+            puts "fail: no ringed cell in $dir"
+            exit 1
+        }
+        set dirs [list $dir]
+    } else {
+        set files [list [lindex $argv 0]]
+        set dirs [lrange $argv 1 end]
+    }
+    set ok 1
+    foreach f $files {
+        lassign [rostercells::check::check_file $f $dirs] passed line
+        puts $line
+        if {!$passed} { set ok 0 }
+    }
+    exit [expr {!$ok}]
 }

@@ -83,6 +83,9 @@ proc rostercells::ring::around {args} {
     set g [rostercells::rule grid]
     set t [rostercells::guard_width]
 
+    # The guarded cell's ports, read before anything is drawn.
+    set ports [rostercells::ring::ports $target]
+
     # The edge and corner cells: the library's at 2 um, else one of this unit.
     set edge [expr {$unit == 2000 ? "guard_edge_$kind" : "guard_edge_${kind}_u$unit"}]
     set corner guard_corner_$kind
@@ -90,13 +93,12 @@ proc rostercells::ring::around {args} {
     if {$edge ni $here} { rostercells::guard_edge $kind [expr {$unit / 1000.0}] $edge }
     if {$corner ni $here} { rostercells::guard_corner $kind $corner }
 
-    # The guarded cell's box and ports.
+    # The guarded cell's box.
     load $target
     snap internal
     select top cell
     lassign [box values] bx0 by0 bx1 by1
     foreach v {bx0 by0 bx1 by1} { set $v [expr {[set $v] * $g}] }
-    set ports [rostercells::ring::ports $target]
 
     # The inside of the ring, whole units a side, centred on the cell.
     set nx [expr {int(ceil(double($bx1 - $bx0 + 2 * $spacing) / $unit))}]
@@ -154,9 +156,20 @@ proc rostercells::ring::place {cell orient x y} {
 }
 
 # ports CELL: {text index layer x0 y0 x1 y1} (nm) of each port label in the
-# saved .mag of CELL.
+# saved .mag of CELL: where this session wrote it, else the first of magdir
+# and Magic's search path that holds it.
 proc rostercells::ring::ports {cell} {
-    set path [file join $rostercells::magdir $cell.mag]
+    set dirs {}
+    if {[info exists rostercells::saved_in($cell)]} { lappend dirs $rostercells::saved_in($cell) }
+    lappend dirs $rostercells::magdir {*}[path search]
+    set path ""
+    foreach d $dirs {
+        if {[file readable [file join $d $cell.mag]]} {
+            set path [file join $d $cell.mag]
+            break
+        }
+    }
+    if {$path eq ""} { error "ring::around: no saved .mag of $cell to read its ports from" }
     set m [rostercells::mag::read $path]
     set out {}
     foreach l [dict get $m labels] {

@@ -1,0 +1,25 @@
+# The library-level case of the fault ring_edge_removed: the patch
+# tests/faults/ring_edge_removed_library.patch, applied to a copy of the
+# project, deletes one edge cell from the ring of ring_nmos_unit, and
+# `make check-rings` in that copy must fail on that cell. The same copy
+# without the patch must pass, so the failure is the patch's.
+set copy [file join $t::root build test ring_fault]
+file delete -force $copy
+file mkdir $copy
+set files [exec git -C $t::root ls-files --cached --others --exclude-standard]
+foreach f [split $files \n] {
+    if {$f eq "" || ![file exists [file join $t::root $f]]} continue
+    file mkdir [file join $copy [file dirname $f]]
+    file copy [file join $t::root $f] [file join $copy $f]
+}
+
+t::check "ring fault: check-rings passes on the copy without the patch" {
+    set rc [catch {exec make -C $copy check-rings 2>@1} out]
+    t::expect_equal $rc 0 "make check-rings ([string range $out end-300 end])"
+}
+t::check "ring fault: check-rings fails on ring_nmos_unit with one edge cell removed" {
+    exec patch -d $copy -p1 -i [file join $t::root tests faults ring_edge_removed_library.patch]
+    set rc [catch {exec make -C $copy check-rings 2>@1} out]
+    t::expect_equal $rc 1 "make check-rings exit"
+    t::expect_match {fail ring_nmos_unit: p ring open} $out "make check-rings output"
+}

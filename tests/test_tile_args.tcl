@@ -1,0 +1,25 @@
+# Bad input to the ring and pass-array tilers: just past each limit an error
+# naming the argument and the limit, and no .mag; at the limit, drawn.
+t::leaf_args tile_args {
+    setup_pmos        pmos_unit        {2 1 2}                   ok
+    ring_ok           ring::around     {pmos_unit n}             ok
+    ring_missing      ring::around     {pmos_unit}               {CELL or KIND missing}
+    ring_no_cell      ring::around     {no_such_cell n}          {CELL = 'no_such_cell' is no cell that Magic can load}
+    ring_kind         ring::around     {pmos_unit q}             {KIND = 'q' is not a ring kind (p or n)}
+    ring_n_sp_ok      ring::around     {pmos_unit n 0.27 -name r_n_sp}   ok
+    ring_n_sp_below   ring::around     {pmos_unit n 0.265}       {SPACING = 0.265 um is below the minimum 0.27 um}
+    ring_p_sp_ok      ring::around     {pmos_unit p 0.43 -net VSS -name r_p_sp} ok
+    ring_p_sp_below   ring::around     {pmos_unit p 0.425}       {SPACING = 0.425 um is below the minimum 0.43 um}
+    ring_sp_nan       ring::around     {pmos_unit p wide}        {SPACING = 'wide' is not a number}
+    ring_unit_ok      ring::around     {pmos_unit n -unit 0.36 -name r_unit} ok
+    ring_unit_below   ring::around     {pmos_unit n -unit 0.355} {-unit = 0.355 um is below the minimum 0.36 um}
+    ring_opt_bad      ring::around     {pmos_unit n -width 3}    {option '-width' is not one of -net -unit -name}
+    ring_net_bad      ring::around     {pmos_unit n -net 1x}     {-net = '1x' is not a net name}
+    pa_ok             passarray::build {3 10}                    ok
+    pa_vias_short     passarray::build {2 10}                    {W = 10 um holds 31 via1 a strap, fewer than the 35 that 10 mA needs over N = 2 fingers}
+    pa_n_zero         passarray::build {0 10}                    {N = 0 is below the minimum 1}
+    pa_n_above        passarray::build {257 10}                  {N = 257 is above the maximum 256}
+    pa_n_frac         passarray::build {2.5 10}                  {N = '2.5' is not a whole number}
+    pa_w_below        passarray::build {64 0.415}                {W = 0.415 um is below the minimum 0.42 um}
+    pa_missing        passarray::build {4}                       {N or W missing}
+}
