@@ -67,3 +67,16 @@ proc rostercells::rule {name} {
     }
     return $rules::r($name)
 }
+
+# mim_unit (cap_mim_m3_1): capm.* and via3.* from the kit's periphery rules as Magic's sky130A.tech quotes them; capm.side_max is no periphery rule but the kit's device generator's wmax and lmax (sky130A.tcl, sky130_fd_pr__cap_mim_m3_1_defaults).
+array set rostercells::rules::r {
+    capm.1        1000
+    capm.3        140
+    capm.4        140
+    capm.side_max 30000
+    via3.1        200
+    via3.4        60
+    met3.1        300
+    met4.1        300
+    met4.3        65
+}
