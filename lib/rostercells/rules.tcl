@@ -67,3 +67,13 @@ proc rostercells::rule {name} {
     }
     return $rules::r($name)
 }
+
+# xres_segment (res_xhigh_po), nm: resistor rules, the kit's widths, least L and drawn-to-model L delta; the project's own L bound.
+array set rostercells::rules::r {
+    poly.9          480
+    licon.1c        2000
+    xres.w          {350 690 1410 2850 5730}
+    xres.l_min      500
+    xres.l_delta    160
+    own.xres_l_max  200000
+}
