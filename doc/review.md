@@ -26,6 +26,7 @@ ngspice runs is the count of simulation runs signoff reports in its two runs.
 | issue | cores | ngspice runs | minutes of make test |
 |---|---|---|---|
 | 2 | 8 | 15 (signoff spec: pass_finger_ron at 15 corners; ldo has no bench yet) | 0.12 (7 s, `time make test`, 2026-12-24) |
+| 3 | 8 | 45 (pass_finger_ron, mim_unit_cap, xres_segment_res at 15 corners each) | 0.28 (17 s, `time make test` on an empty build/, 2026-12-24) |
 
 ## Characterisation against hand calculation
 
@@ -46,3 +47,60 @@ degradation and series terms are not optional at 2.3 V of overdrive.
 Simulated: `signoff run signoff/library.toml --only spec`, 2026-12-24 04:34:53 UTC.
 The row bounds (15-corner spread widened by 10%) are in signoff/library.toml.
 A factor of 2 in either direction fails them.
+
+### mim_unit capacitance (issue 3)
+
+Bench benches/mim_unit_cap.sp: AC at 1 MHz, top plate at {vdd} DC. Full
+working in doc/mim_unit_cap.md. Hand figure: the kit's cap_mim_m3_1 model,
+C = Ca (W + dw)(L + dw), Ca = 2.0 fF/um2, dw = 0.15 um.
+
+| cell, tt 27 C | simulated (extracted) | hand | ratio |
+|---|---|---|---|
+| mim_unit, 10 x 10 um | 214.97 fF | 206.05 fF | 1.043 |
+| mim_unit_w30_l30 (Miller) | 1895.27 fF | 1818.05 fF | 1.043 |
+| mim_unit_w22p2_l22p2 (feed-forward) | 1041.64 fF | 999.05 fF | 1.043 |
+| mim_unit_w1_l1 | 2.773 fF | 2.645 fF | 1.048 |
+
+The 4% gap is the met4-over-met3 wiring capacitance that Magic extracts
+between the plates' wiring. Run: `signoff run signoff/library.toml --only
+drc,lvs,pex,spec -v`, 2026-12-24 04:43:08 UTC, in the mim_unit worktree.
+Only the cap corners move the figure (ss high, ff low); the model has no
+temperature term.
+
+### xres_segment resistance (issue 3)
+
+Bench benches/xres_segment_res.sp: 2 uA from A to B, SUB at 0. Full working
+in doc/xres_segment_res.md. Hand figure: the kit's res_xhigh_po card, 2000
+Ohm/sq, width and length corrections, end resistance, every term.
+
+| cell, tt 27 C | simulated (extracted) | hand | ratio |
+|---|---|---|---|
+| xres_segment, 0.69 x 95 um | 299.15 kOhm | 297.68 kOhm | 1.0049 |
+| xres_segment_l20 | 62.98 kOhm | 62.67 kOhm | 1.0049 |
+| xres_segment_w0p35_l0p51 | 3.543 kOhm | 3.527 kOhm | 1.0046 |
+| xres_segment_w5p73_l2 | 0.736 kOhm | 0.733 kOhm | 1.0046 |
+
+Run: `signoff run signoff/library.toml --only drc,lvs,pex,spec -v`,
+2026-12-24 04:44:13 UTC, in the xres_segment worktree.
+The 0.5% gap is one term: ngspice leaves out the temperature coefficients of
+the resistor body (the body's value depends on node voltages). So -40 C and
+125 C simulate like 27 C. By the kit's coefficients the real 15-corner range
+of xres_segment is about 202 to 407 kOhm (hand, not simulated), against
+254 to 344 kOhm simulated. The divider's ratio is not moved by a common
+coefficient, but its current is: a 5-unit ladder would draw 1.5 to 3.0 uA.
+This stays open for the LDO's divider budget.
+
+Mismatch at tt 27 C, 300 samples (`signoff sim ... --samples 300`): sigma
+0.54% a segment, against 0.573% by hand. A ladder of W 0.69 um units misses
+the 12 mV (3 sigma) divider budget by about 2 (hand: 27 mV); meeting it
+takes about 1,820 um2 of resistor body (W 2.85 um units give 6.6 mV, hand).
+The ladder tiler is sized from this.
+
+### Guard ring pieces (issue 3)
+
+guard_edge_p, guard_corner_p, guard_edge_n, guard_corner_n and two 0.36 um
+edges pass signoff's drc and pex. Their lvs is open on a tool row of
+signoff/pending: signoff's lvs refuses a schematic with no device, and a tap
+piece holds none. The stand-in is `make check-taps`: Magic's extraction
+(`signoff extract`) against the schematic, same ports and no device, with
+its own tests in tests/test_wires.tcl.
