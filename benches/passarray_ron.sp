@@ -1,0 +1,31 @@
+passarray on-resistance at |VGS| = vdd, |VDS| = 50 mV, body at the source
+* The three library sizes side by side, one operating point for all three.
+* Same conditions as pass_finger_ron: source at vdd, gate at 0, drain at
+* vdd - vds, body at the source; VSS (the p-tap ring) at 0.
+.param vdd = 3.3
+.param vds = 0.05
+
+VS s 0 {vdd}
+VG g 0 0
+* Each drain has its own source, so its current is that array's alone.
+VD4 d4 0 {vdd - vds}
+VD16 d16 0 {vdd - vds}
+VD64 d64 0 {vdd - vds}
+
+X4 d4 g s s 0 passarray_4
+X16 d16 g s s 0 passarray_16
+X64 d64 g s s 0 passarray_64
+
+.control
+* One thread a ngspice run (budget rule).
+set num_threads = 1
+op
+* Ron = |VDS| / |I(drain)|, port to port, so the buses are inside the figure.
+let ron_4_ohm = (v(s) - v(d4)) / abs(i(vd4))
+let ron_16_ohm = (v(s) - v(d16)) / abs(i(vd16))
+let ron_64_ohm = (v(s) - v(d64)) / abs(i(vd64))
+echo "ron_4_ohm = $&ron_4_ohm"
+echo "ron_16_ohm = $&ron_16_ohm"
+echo "ron_64_ohm = $&ron_64_ohm"
+.endc
+.end
