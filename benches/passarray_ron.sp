@@ -8,12 +8,12 @@ passarray on-resistance at |VGS| = vdd, |VDS| = 50 mV, body at the source
 VS s 0 {vdd}
 VG g 0 0
 * Each drain has its own source, so its current is that array's alone.
-VD4 d4 0 {vdd - vds}
 VD16 d16 0 {vdd - vds}
+VD32 d32 0 {vdd - vds}
 VD64 d64 0 {vdd - vds}
 
-X4 d4 g s s 0 passarray_4
 X16 d16 g s s 0 passarray_16
+X32 d32 g s s 0 passarray_32
 X64 d64 g s s 0 passarray_64
 
 .control
@@ -21,11 +21,11 @@ X64 d64 g s s 0 passarray_64
 set num_threads = 1
 op
 * Ron = |VDS| / |I(drain)|, port to port, so the buses are inside the figure.
-let ron_4_ohm = (v(s) - v(d4)) / abs(i(vd4))
 let ron_16_ohm = (v(s) - v(d16)) / abs(i(vd16))
+let ron_32_ohm = (v(s) - v(d32)) / abs(i(vd32))
 let ron_64_ohm = (v(s) - v(d64)) / abs(i(vd64))
-echo "ron_4_ohm = $&ron_4_ohm"
 echo "ron_16_ohm = $&ron_16_ohm"
+echo "ron_32_ohm = $&ron_32_ohm"
 echo "ron_64_ohm = $&ron_64_ohm"
 .endc
 .end

@@ -15,8 +15,13 @@ t::leaf_args tile_args {
     ring_unit_below   ring::around     {pmos_unit n -unit 0.355} {-unit = 0.355 um is below the minimum 0.36 um}
     ring_opt_bad      ring::around     {pmos_unit n -width 3}    {option '-width' is not one of -net -unit -name}
     ring_net_bad      ring::around     {pmos_unit n -net 1x}     {-net = '1x' is not a net name}
-    pa_ok             passarray::build {3 10}                    ok
-    pa_vias_short     passarray::build {2 10}                    {W = 10 um holds 31 via1 a strap, fewer than the 35 that 10 mA needs over N = 2 fingers}
+    pa_ok             passarray::build {14 10}                   ok
+    pa_strap_short    passarray::build {13 10}                   {N = 13 fingers at 10 mA puts 0.769 mA on a 0.525 um strap, above the 0.735 mA that met2 takes with a margin of 2}
+    pa_imax_ok        passarray::build {4 10 pa_small -imax 2.9} ok
+    pa_imax_above     passarray::build {4 10 -imax 3}            {N = 4 fingers at 3 mA puts 0.750 mA on a 0.525 um strap}
+    pa_imax_zero      passarray::build {16 10 -imax 0}           {-imax = '0' is not a current above 0 and at most 100 mA}
+    pa_vias_ok        passarray::build {14 1.6}                  ok
+    pa_vias_short     passarray::build {14 1.595}                {W = 1.595 um holds 4 via1 a strap, fewer than the 5 that 10 mA needs over N = 14 fingers}
     pa_n_zero         passarray::build {0 10}                    {N = 0 is below the minimum 1}
     pa_n_above        passarray::build {257 10}                  {N = 257 is above the maximum 256}
     pa_n_frac         passarray::build {2.5 10}                  {N = '2.5' is not a whole number}

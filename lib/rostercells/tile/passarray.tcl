@@ -1,4 +1,4 @@
-# passarray::build N W ?NAME?
+# passarray::build N W ?NAME? ?-imax MA?
 #
 # N pass fingers (pass_finger, W um, L 0.5 um) side by side at their
 # abutment pitch, with their buses:
@@ -13,39 +13,64 @@
 # ring outside it on VSS. Cells written: NAME_core (fingers and buses),
 # NAME_nring (with the n ring), NAME (with the p ring). Ports D G S B VSS.
 #
-# Buses carry the LDO's 10 mA (kit's DC average limits at Tj 90 C, from the
-# kit's technology LEF: met2 2.8 mA/um, via1 0.29 mA a via), with a margin
-# of 2 for 125 C:
-#   bus width  >= 2 x 10 mA / 2.8 mA/um = 7.2 um (met2)
-#   vias       >= 2 x 10 mA / N / 0.29 mA on each strap (checked, else an error)
+# The array is built for IMAX (-imax, default the LDO's 10 mA), by the kit's
+# DC average limits at Tj 90 C from its technology LEF (met2 2.8 mA/um, via1
+# 0.29 mA a via), with a margin of 2 for 125 C:
+#   bus width   >= 2 x IMAX / 2.8 mA/um (met2; 7.2 um at 10 mA)
+#   each strap  carries IMAX / N where it leaves its finger; straps share the
+#               pitch evenly (525 nm each at 1330 nm pitch), so
+#               IMAX / N <= 0.525 um x 2.8 mA/um / 2 = 0.735 mA (N >= 14 at
+#               10 mA), checked, else an error
+#   vias        >= 2 x IMAX / N / 0.29 mA on each strap, checked, else an error
 
 namespace eval rostercells::passarray {
-    variable i_max_ma 10.0
     variable margin 2.0
     variable j_met2_ma_um 2.8
     variable i_via1_ma 0.29
 }
 
 proc rostercells::passarray::parse {args} {
+    variable margin
+    variable i_via1_ma
+    variable j_met2_ma_um
     set cell passarray::build
+    set imax 10
+    if {[llength $args] >= 2 && [lindex $args end-1] eq "-imax"} {
+        set imax [lindex $args end]
+        set args [lrange $args 0 end-2]
+    }
     if {[llength $args] < 2 || [llength $args] > 3} {
-        error "$cell: usage: passarray::build N W ?NAME? (N or W missing, or extra arguments)"
+        error "$cell: usage: passarray::build N W ?NAME? ?-imax MA? (N or W missing, or extra arguments)"
     }
     lassign $args na wa
     set n [rostercells::count $cell N $na 1 256]
     set w [rostercells::length_nm $cell W $wa [rostercells::rule difftap.2] [rostercells::rule own.w_max]]
     set name [rostercells::cell_name $cell [expr {[llength $args] == 3 ? [lindex $args 2] : "passarray_$n"}]]
+    if {![string is double -strict $imax] || $imax <= 0 || $imax > 100} {
+        error "$cell: -imax = '$imax' is not a current above 0 and at most 100 mA"
+    }
+    # A strap leaving its finger carries IMAX / N.
+    set strap [strap_width]
+    set per [expr {double($imax) / $n}]
+    set cap [expr {$strap / 1000.0 * $j_met2_ma_um / $margin}]
+    if {$per > $cap + 1e-9} {
+        error "$cell: N = $n fingers at $imax mA puts [format %.3f $per] mA on a [format %g [expr {$strap / 1000.0}]] um strap, above the [format %.3f $cap] mA that met2 takes with a margin of [format %g $margin]"
+    }
     # Vias a strap holds: one column along the strip, 30 nm in from its ends.
-    variable i_max_ma
-    variable margin
-    variable i_via1_ma
     set size $rostercells::wire::via1_size
     set nv [expr {($w - 60 - $size) / $rostercells::wire::via1_pitch + 1}]
-    set needed [expr {int(ceil($margin * $i_max_ma / $n / $i_via1_ma))}]
+    set needed [expr {int(ceil($margin * $per / $i_via1_ma))}]
     if {$nv < $needed} {
-        error "$cell: W = $wa um holds $nv via1 a strap, fewer than the $needed that [format %g $i_max_ma] mA needs over N = $n fingers"
+        error "$cell: W = $wa um holds $nv via1 a strap, fewer than the $needed that $imax mA needs over N = $n fingers"
     }
-    return [dict create n $n w $w name $name]
+    return [dict create n $n w $w name $name imax $imax]
+}
+
+# strap_width: the met2 strap width, nm: the two straps of a finger share the
+# finger's pitch evenly with met2.2 between them.
+proc rostercells::passarray::strap_width {} {
+    set pitch [rostercells::pass_finger_pitch 1]
+    return [rostercells::snap_down [expr {($pitch - 2 * [rostercells::rule met2.2]) / 2}]]
 }
 
 # tag W: a width in nm as a name part, 10000 -> 10, 420 -> 0p42.
@@ -54,10 +79,8 @@ proc rostercells::passarray::tag {w} {
 }
 
 proc rostercells::passarray::build {args} {
-    variable i_max_ma
     variable margin
     variable j_met2_ma_um
-    variable i_via1_ma
     set p [parse {*}$args]
     dict with p {}
     set wum [expr {$w / 1000.0}]
@@ -76,7 +99,12 @@ proc rostercells::passarray::build {args} {
     set stripw 290
 
     # Bus width from the current density; vias needed on each strap.
-    set busw [expr {int(ceil($margin * $i_max_ma / $j_met2_ma_um * 1000.0 / 5.0)) * 5}]
+    set busw [expr {int(ceil($margin * $imax / $j_met2_ma_um * 1000.0 / 5.0)) * 5}]
+    # Straps: evenly over the pitch, the pair centred between the two strips.
+    set strapw [strap_width]
+    set gap2 [rostercells::rule met2.2]
+    set sa [expr {[rostercells::snap_down [expr {($sx0 + $dx0 + $stripw) / 2 - $strapw - $gap2 / 2}]]}]
+    set da [expr {$sa + $strapw + $gap2}]
 
     set core ${name}_core
     rostercells::begin $core
@@ -90,16 +118,17 @@ proc rostercells::passarray::build {args} {
     for {set i 0} {$i < $n} {incr i} {
         set xs [expr {$i * $pitch + $sx0}]
         set xd [expr {$i * $pitch + $dx0}]
+        set xi [expr {$i * $pitch}]
         # Source: vias along the strip, strap down to the bus.
         rostercells::wire::via1_grid $xs 30 [expr {$xs + $stripw}] [expr {$w - 30}]
-        rostercells::rect met2 $xs $sbus1 [expr {$xs + $stripw}] $w
+        rostercells::rect met2 [expr {$xi + $sa}] $sbus1 [expr {$xi + $sa + $strapw}] $w
         # Drain: vias along the strip, strap up to the bus.
         rostercells::wire::via1_grid $xd 30 [expr {$xd + $stripw}] [expr {$w - 30}]
-        rostercells::rect met2 $xd 0 [expr {$xd + $stripw}] $dbus1
+        rostercells::rect met2 [expr {$xi + $da}] 0 [expr {$xi + $da + $strapw}] $dbus1
     }
     # Buses: met2, busw wide, across the array (see the header for the width).
-    set bx0 $sx0
-    set bx1 [expr {($n - 1) * $pitch + $dx0 + $stripw}]
+    set bx0 $sa
+    set bx1 [expr {($n - 1) * $pitch + $da + $strapw}]
     rostercells::rect met2 $bx0 $sbus0 $bx1 $sbus1
     rostercells::rect met2 $bx0 $dbus0 $bx1 $dbus1
 

@@ -41,6 +41,10 @@ signoff/pending, the list of what is not built or not met yet.
     tests/             tclsh tests (tests/run.tcl)
     doc/               review table and reports
     tools/relock.sh    copies the locked files in: make relock LOCK=<shared lock folder>
+    tools/bench_passarray_draw.tcl   drawing time of the pass-array tiler against
+                                     the kit's generator (a benchmark, run by hand)
+    tools/passarray_wiring_split.tcl splits a pass array's extracted wiring
+                                     resistance into its parts (a probe, run by hand)
 
 ## Using a leaf cell
 

@@ -1,5 +1,24 @@
 # passarray: on-resistance
 
+Revision, 2026-12-24, after run A below.
+Run A found that the 290 nm met2 straps could not carry 10 mA at 4 or 16 fingers.
+passarray::build now shares the pitch evenly between the two straps of a finger (525 nm each) and refuses an array whose straps or vias cannot carry its current (-imax, default 10 mA): at 10 mA that is N >= 14.
+The library sizes are now 16, 32 and 64 fingers; passarray_4 is gone.
+The sections after this one are run A's, with 290 nm straps and the sizes 4, 16 and 64; they stand as the record of the comparison.
+The figures of the current rows:
+
+| cell | Ron, array, tt 27 C | pass_finger Ron / N | array / (finger / N) | 15 corners |
+|---|---|---|---|---|
+| passarray_16 | 46.096 Ohm | 43.012 Ohm | 1.072 | 36.399 to 59.792 Ohm |
+| passarray_32 | 23.143 Ohm | 21.506 Ohm | 1.076 | 18.294 to 29.991 Ohm |
+| passarray_64 | 11.760 Ohm | 10.753 Ohm | 1.094 | 9.3347 to 15.184 Ohm |
+
+Array: `signoff sim signoff/library.toml passarray_ron`, 2026-12-24, extracted netlists (rc), after the strap change.
+Finger: pass_finger_ron at tt_27, 688.19 Ohm, divided by N by hand.
+The wider straps moved Ron by under 0.2%: the straps were 0.2% of it (table below).
+
+## Run A (290 nm straps)
+
 The cells: passarray_4, passarray_16 and passarray_64, from `passarray::build N 10`.
 Each is N pass_finger instances (pfet_g5v0d10v5, W = 10 um, L = 0.5 um) with met2 source and drain buses, an n-tap ring on B and a p-tap ring on VSS.
 Extraction: parasitics = "rc" (signoff/library/passarray.toml), so the wiring's resistance is in the netlist.

@@ -27,6 +27,7 @@ ngspice runs is the count of simulation runs signoff reports in its two runs.
 |---|---|---|---|
 | 2 | 8 | 15 (signoff spec: pass_finger_ron at 15 corners; ldo has no bench yet) | 0.12 (7 s, `time make test`, 2026-12-24) |
 | 3 | 8 | 45 (pass_finger_ron, mim_unit_cap, xres_segment_res at 15 corners each) | 0.28 (17 s, `time make test` on an empty build/, 2026-12-24) |
+| 4 | 8 | 60 (the above and passarray_ron at 15 corners) | 0.50 (30 s, `time make test` on an empty build/, 2026-12-24) |
 
 ## Characterisation against hand calculation
 
@@ -104,3 +105,49 @@ signoff/pending: signoff's lvs refuses a schematic with no device, and a tap
 piece holds none. The stand-in is `make check-taps`: Magic's extraction
 (`signoff extract`) against the schematic, same ports and no device, with
 its own tests in tests/test_wires.tcl.
+
+### Guard rings and the ring-continuity check (issue 4)
+
+`ring::around CELL KIND` draws a closed ring of guard edge and corner cells
+around any cell (edges mirrored and turned by 90 and 270 degrees). Examples
+ring_pmos_unit (n ring), ring_nmos_unit (p ring) and ring_pmos_unit_np (a p
+ring around ring_pmos_unit) pass signoff's drc, lvs and pex.
+The ring-continuity check, lib/rostercells/check/ring.tcl, runs in `make
+check-rings` on every ringed cell of build/mag, with tests on 14
+hand-written fixtures (tests/test_ring_check.tcl). The library-level case
+of the fault ring_edge_removed (tests/faults/ring_edge_removed_library.patch:
+one edge cell deleted from ring_nmos_unit) is applied to a copy of the
+project by tests/test_ring_fault.tcl, where `make check-rings` fails on
+ring_nmos_unit and passes without the patch. The LDO's own ring_edge_removed
+fault stays pending until the LDO layout exists.
+
+### passarray on-resistance against pass_finger / N (issue 4)
+
+Bench benches/passarray_ron.sp, the conditions of pass_finger_ron, extracted
+with parasitics rc. Full working in doc/passarray_ron.md.
+
+| cell, tt 27 C | array | pass_finger / N | ratio |
+|---|---|---|---|
+| passarray_16 | 46.096 Ohm | 43.012 Ohm | 1.072 |
+| passarray_32 | 23.143 Ohm | 21.506 Ohm | 1.076 |
+| passarray_64 | 11.760 Ohm | 10.753 Ohm | 1.094 |
+
+Run: `signoff sim signoff/library.toml passarray_ron`, 2026-12-24. The
+difference is the extracted wiring; most of it is the diffusion contacts
+(585 Ohm a contact in Magic's tech). The bus resistance of passarray_64 is
+0.247 Ohm by hand (met2 0.125 Ohm/sq, port at the bus centre) and 0.252 Ohm in
+the extraction (run A of doc/passarray_ron.md, 290 nm straps). Whether the
+rc extraction counts the contacts a second time beside the model's own
+series resistance (up to 6% of Ron) is not settled.
+
+The first draft's 290 nm straps carried up to 2.5 mA at 4 fingers against
+0.41 mA allowed (met2 2.8 mA/um, margin 2): found in the characterisation
+run. passarray::build now shares the pitch evenly between the straps (525 nm)
+and refuses an array its straps or vias cannot carry (N >= 14 at 10 mA);
+tests/test_tile_args.tcl holds the cases at and just past both limits.
+
+Drawing time, one run (doc/passarray_ron.md, 2026-12-24 04:48:19 UTC, 8
+cores): `passarray::build 100 10` 597 ms against the kit's Magic generator
+drawing one 100-finger pfet_g5v0d10v5 of 1000 um, 227 ms: 2.6 times slower.
+The tiler draws more (straps, buses, two rings, 8 cells); two repeats gave
+2.4 and 3.6 under other load. The kit's generator is measured only there.
