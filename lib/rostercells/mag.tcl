@@ -76,23 +76,16 @@ proc rostercells::mag::read {path} {
                 if {![dict size $use]} { error "$path:$n: box outside a use" }
                 dict set use box [ints $path $n [lrange $words 1 end] 4]
             }
-            rlabel {
+            rlabel - flabel {
                 # rlabel LAYER [s] x0 y0 x1 y1 POS TEXT
-                set rest [lrange $words 2 end]
-                if {[lindex $rest 0] eq "s"} { set rest [lrange $rest 1 end] }
-                if {[llength $rest] < 6} { error "$path:$n: unparsed line: $line" }
-                set r [ints $path $n [lrange $rest 0 3] 4]
-                lappend labels [dict create layer [lindex $words 1] rect $r \
-                    text [join [lrange $rest 5 end] " "] port ""]
-            }
-            flabel {
                 # flabel LAYER [s] x0 y0 x1 y1 POS FONT SIZE ROT OFFX OFFY TEXT
+                set skip [expr {$w0 eq "rlabel" ? 5 : 10}]
                 set rest [lrange $words 2 end]
                 if {[lindex $rest 0] eq "s"} { set rest [lrange $rest 1 end] }
-                if {[llength $rest] < 11} { error "$path:$n: unparsed line: $line" }
+                if {[llength $rest] <= $skip} { error "$path:$n: unparsed line: $line" }
                 set r [ints $path $n [lrange $rest 0 3] 4]
                 lappend labels [dict create layer [lindex $words 1] rect $r \
-                    text [join [lrange $rest 10 end] " "] port ""]
+                    text [join [lrange $rest $skip end] " "] port ""]
             }
             port {
                 if {![llength $labels]} { error "$path:$n: port with no label before it" }
