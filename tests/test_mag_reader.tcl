@@ -9,6 +9,11 @@ t::check "mag: magscale 1 2 gives 5 nm units; a port label and its index" {
     set l [lindex [dict get $m labels] 0]
     t::expect_equal [list [dict get $l text] [dict get $l port] [dict get $l rect]] {A 1 {0 0 1000 500}} "label"
 }
+t::check "mag: an flabel (sticky, with font) and its port index" {
+    set m [rostercells::mag::read [file join $fx flabel.mag]]
+    set l [lindex [dict get $m labels] 0]
+    t::expect_equal [list [dict get $l layer] [dict get $l text] [dict get $l port] [dict get $l rect]] {metal2 VOUT 3 {0 0 300 100}} "label"
+}
 foreach {f what} {
     unknown_line.mag   "an unknown line"
     no_end.mag         "no << end >> line"
