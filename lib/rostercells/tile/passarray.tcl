@@ -119,17 +119,22 @@ proc rostercells::passarray::build {args} {
         set xs [expr {$i * $pitch + $sx0}]
         set xd [expr {$i * $pitch + $dx0}]
         set xi [expr {$i * $pitch}]
-        # Source: vias along the strip, strap down to the bus.
+        # Source: vias along the strip (0.29 mA a via1, at least
+        # 2 x IMAX / N / 0.29 mA of them: checked in parse), strap down to
+        # the bus (IMAX / N on 525 nm of met2, at most 0.735 mA: checked).
         rostercells::wire::via1_grid $xs 30 [expr {$xs + $stripw}] [expr {$w - 30}]
         rostercells::rect met2 [expr {$xi + $sa}] $sbus1 [expr {$xi + $sa + $strapw}] $w
-        # Drain: vias along the strip, strap up to the bus.
+        # Drain: the same vias and strap width, strap up to the bus.
         rostercells::wire::via1_grid $xd 30 [expr {$xd + $stripw}] [expr {$w - 30}]
         rostercells::rect met2 [expr {$xi + $da}] 0 [expr {$xi + $da + $strapw}] $dbus1
     }
-    # Buses: met2, busw wide, across the array (see the header for the width).
+    # Buses across the array, on met2.
     set bx0 $sa
     set bx1 [expr {($n - 1) * $pitch + $da + $strapw}]
+    # Source bus: IMAX into VIN; met2 at 2.8 mA/um, margin 2:
+    # busw = 2 x IMAX / 2.8 mA/um (7.145 um at 10 mA).
     rostercells::rect met2 $bx0 $sbus0 $bx1 $sbus1
+    # Drain bus: IMAX out to VOUT; the same width by the same rule.
     rostercells::rect met2 $bx0 $dbus0 $bx1 $dbus1
 
     # Ports: the buses and the abutted gate and body strips.
