@@ -1,0 +1,230 @@
+# ladder::divider SEGMENTS TAPS ?W? ?L? ?NAME?
+#
+# A resistor ladder of SEGMENTS equal units of res_xhigh_po in series, with
+# taps at whole unit counts from the bottom, written as one cell.
+#   SEGMENTS  the number of units, 2 to 64
+#   TAPS      a list of unit counts from BOT, each strictly between 0 and
+#             SEGMENTS, no count twice, at least one
+#   W         um, a kit width (0.35 0.69 1.41 2.85 5.73); default 2.85
+#   L         um, the kit length l of one unit, 0.51 to 1000; default 420
+#   NAME      default ladder_SEGMENTS
+#
+# A unit is one xres_segment of W x L. xres_segment stops at L = 200 um, so a
+# longer unit is k = ceil(L / 200 um) segments of L / k in series (L / k on
+# the 5 nm grid, else an error). The defaults are the LDO's unit: 5 units of
+# W 2.85 um, L 420 um (3 segments of 140 um) are 1.5 MOhm, 2.0 uA at 3.0 V,
+# and 5,985 um2 of body, over the 1,820 um2 that the 12 mV (3 sigma) divider
+# budget needs (doc/xres_segment_res.md, doc/ladder_mismatch.md).
+#
+# Layout: the segments stand side by side at xres_segment_pitch, upright and
+# upside down in turn (serpentine): B of one joins A of the next by a met1
+# bridge above or below the pair, clear of the next segment's tap strip.
+# Column 0 and column last are one dummy segment each, of the same size, so
+# that every active segment has a like neighbour on both sides. A dummy's A
+# and B are tied to its own tap strip (SUB): it is a shorted resistor, and
+# LVS drops it, as nmos_unit's dummies are dropped; the schematic lists the
+# active segments only and stays the circuit.
+# Every segment's tap strip (SUB) has via1 over its lower head and one met2
+# strap joins them.
+#
+# Ports, in this order: TOP (B of the last segment), BOT (A of the first),
+# one Tk a tap, k its unit count from BOT, in rising k (T2: 2 units above
+# BOT), then SUB. TOP, BOT and the taps are on met1 at the array's top or
+# bottom edge; SUB on the met2 strap.
+
+namespace eval rostercells::ladder {
+    # The project's bounds, not kit rules. 64 units is finer than any divider
+    # the LDO or the switch needs; 1000 um is a unit of 5 segments, 5.7 MOhm
+    # at W 0.35 um.
+    variable units_max 64
+    variable l_max 1000000
+    # The LDO's unit (header).
+    variable w_default 2.85
+    variable l_default 420
+    # Bridge width, nm. The ladder carries about 2 uA; a 0.5 um met1 bridge
+    # is a few Ohm, against at least 3.5 kOhm a segment.
+    variable bridge_w 500
+}
+
+# Checks the arguments; returns a dict (lengths in nm). Draws nothing.
+proc rostercells::ladder::parse {args} {
+    variable units_max
+    variable l_max
+    variable w_default
+    variable l_default
+    set cell ladder::divider
+    if {[llength $args] < 2 || [llength $args] > 5} {
+        error "$cell: usage: ladder::divider SEGMENTS TAPS ?W? ?L? ?NAME? (SEGMENTS or TAPS missing, or extra arguments)"
+    }
+    lassign $args na ta wa la
+    if {[llength $args] < 3} { set wa $w_default }
+    if {[llength $args] < 4} { set la $l_default }
+    set n [rostercells::count $cell SEGMENTS $na 2 $units_max]
+
+    # Taps: whole counts, strictly between 0 and SEGMENTS, each once.
+    if {[catch {llength $ta} nt] || $nt == 0} {
+        error "$cell: TAPS = '$ta' is no list of unit counts (at least one, each 1 to [expr {$n - 1}])"
+    }
+    set taps {}
+    foreach t $ta {
+        if {![string is integer -strict $t]} {
+            error "$cell: TAPS: '$t' is not a whole number of units"
+        }
+        if {$t < 1} {
+            error "$cell: TAPS: $t is below the minimum 1 (a tap lies strictly between 0 and SEGMENTS = $n)"
+        }
+        if {$t > $n - 1} {
+            error "$cell: TAPS: $t is above the maximum [expr {$n - 1}] (a tap lies strictly between 0 and SEGMENTS = $n)"
+        }
+        if {[expr {int($t)}] in $taps} {
+            error "$cell: TAPS: $t is listed twice"
+        }
+        lappend taps [expr {int($t)}]
+    }
+    set taps [lsort -integer $taps]
+
+    # W: a kit width.
+    set widths [rostercells::rule xres.w]
+    set wlist "[join [lmap v [lrange $widths 0 end-1] {format %g [expr {$v / 1000.0}]}] {, }] or [format %g [expr {[lindex $widths end] / 1000.0}]] um"
+    if {![string is double -strict $wa]} {
+        error "$cell: W = '$wa' is not a number (um); kit widths are $wlist"
+    }
+    set w {}
+    foreach v $widths {
+        if {abs($wa * 1000.0 - $v) < 1e-6} { set w $v }
+    }
+    if {$w eq {}} {
+        error "$cell: W = $wa um is not a kit width ($wlist)"
+    }
+
+    # L: the unit's length, cut into k equal segments on the grid.
+    set l [rostercells::length_nm $cell L $la [rostercells::xres_segment_l_min] $l_max]
+    set seg_max [rostercells::rule own.xres_l_max]
+    set k [expr {($l + $seg_max - 1) / $seg_max}]
+    set g [rostercells::rule grid]
+    if {$l % ($k * $g) != 0} {
+        error "$cell: L = $la um does not cut into $k segments of at most [format %g [expr {$seg_max / 1000.0}]] um on the [format %.3f [expr {$g / 1000.0}]] um grid (L must be a multiple of [format %g [expr {$k * $g / 1000.0}]] um)"
+    }
+    set name [rostercells::cell_name $cell [expr {[llength $args] == 5 ? [lindex $args 4] : "ladder_$n"}]]
+    return [dict create n $n taps $taps w $w l $l k $k lseg [expr {$l / $k}] name $name]
+}
+
+# tag V: a length in nm as a name part, 2850 -> 2p85, 140000 -> 140.
+proc rostercells::ladder::tag {v} {
+    return [string map {. p} [format %g [expr {$v / 1000.0}]]]
+}
+
+proc rostercells::ladder::divider {args} {
+    variable bridge_w
+    set p [parse {*}$args]
+    dict with p {}
+    set wum [expr {$w / 1000.0}]
+    set lum [expr {$lseg / 1000.0}]
+
+    # The segment, drawn once under a name that says its size.
+    set seg xres_segment_w[tag $w]_l[tag $lseg]
+    rostercells::xres_segment $wum $lum $seg
+    set sg [rostercells::xres_segment_geometry $wum $lum]
+    set lb [dict get $sg lb]
+    set y0 [dict get $sg y0]
+    set y1 [dict get $sg y1]
+    set pitch [rostercells::xres_segment_pitch $wum]
+
+    # The segment's tap strip met1, as xres_segment draws it (x from the
+    # segment's origin).
+    set cut [rostercells::rule licon.1]
+    set cx [expr {[dict get $sg tx0] + [rostercells::rule licon.7]}]
+    set sx0 [expr {$cx - [rostercells::rule met1.5]}]
+    set sx1 [expr {$cx + $cut + [rostercells::rule met1.5]}]
+    set sy0 [expr {$y0 + [rostercells::rule licon.7] - [rostercells::rule met1.5]}]
+    set sy1 [expr {$y1 - [rostercells::rule licon.7] + [rostercells::rule met1.5]}]
+
+    # Bridges: met1.2 past the ends of the tap strips, above and below.
+    set sp [rostercells::rule met1.2]
+    set tb0 [expr {$sy1 + $sp}]
+    set tb1 [expr {$tb0 + $bridge_w}]
+    set bb1 [expr {$sy0 - $sp}]
+    set bb0 [expr {$bb1 - $bridge_w}]
+
+    # Columns: 0 and ns + 1 are the dummies; 1 .. ns the active segments,
+    # BOT at column 1. Odd columns stand upright (A below), even ones upside
+    # down (A above), so that B of column c meets A of column c + 1 above
+    # the pair when c is odd and below it when c is even.
+    set ns [expr {$n * $k}]
+    rostercells::begin $name
+    for {set c 0} {$c <= $ns + 1} {incr c} {
+        set x [expr {$c * $pitch}]
+        if {$c % 2 == 1} {
+            rostercells::ring::place $seg {} $x 0
+        } else {
+            # Upside down about its own middle: the same y span as upright.
+            rostercells::ring::place $seg v $x $lb
+        }
+    }
+
+    # Bridges between active neighbours; tap labels go on theirs.
+    set bridge [dict create]
+    for {set c 1} {$c < $ns} {incr c} {
+        set xa [expr {$c * $pitch}]
+        set xb [expr {($c + 1) * $pitch}]
+        if {$c % 2 == 1} {
+            set r [list $xa $tb0 [expr {$xb + $w}] $tb1]
+            rostercells::rect met1 $xa $y1 [expr {$xa + $w}] $tb1
+            rostercells::rect met1 $xb $y1 [expr {$xb + $w}] $tb1
+        } else {
+            set r [list $xa $bb0 [expr {$xb + $w}] $bb1]
+            rostercells::rect met1 $xa $bb0 [expr {$xa + $w}] $y0
+            rostercells::rect met1 $xb $bb0 [expr {$xb + $w}] $y0
+        }
+        rostercells::rect met1 {*}$r
+        dict set bridge $c $r
+    }
+
+    # The ends: BOT is A of column 1 (below); TOP is B of column ns, above
+    # when ns is odd. Each is taken out to the bridges' edge.
+    set xbot $pitch
+    set rbot [list $xbot $bb0 [expr {$xbot + $w}] $bb1]
+    rostercells::rect met1 $xbot $bb0 [expr {$xbot + $w}] $y0
+    set xtop [expr {$ns * $pitch}]
+    if {$ns % 2 == 1} {
+        set rtop [list $xtop $tb0 [expr {$xtop + $w}] $tb1]
+        rostercells::rect met1 $xtop $y1 [expr {$xtop + $w}] $tb1
+    } else {
+        set rtop [list $xtop $bb0 [expr {$xtop + $w}] $bb1]
+        rostercells::rect met1 $xtop $bb0 [expr {$xtop + $w}] $y0
+    }
+
+    # Dummies: both heads to their own tap strip.
+    foreach c [list 0 [expr {$ns + 1}]] {
+        set x [expr {$c * $pitch}]
+        rostercells::rect met1 [expr {$x + $sx0}] $sy0 $x 0
+        rostercells::rect met1 [expr {$x + $sx0}] $lb $x $sy1
+    }
+
+    # SUB: via1 on every tap strip over the lower head, one met2 strap. The
+    # strap passes the vias by 60 nm above and below (met2.4 and .5: 30 nm
+    # and 85 nm on two adjacent sides; the strip is only 15 nm wider than a
+    # via) and the end strips by 100 nm.
+    set vy0 [expr {$y0 + 300}]
+    set vy1 -300
+    set in 60
+    for {set c 0} {$c <= $ns + 1} {incr c} {
+        set x [expr {$c * $pitch}]
+        rostercells::wire::via1_grid [expr {$x + $sx0}] [expr {$vy0 + $in}] [expr {$x + $sx1}] [expr {$vy1 - $in}]
+    }
+    set subx0 [expr {$sx0 - 100}]
+    set subx1 [expr {($ns + 1) * $pitch + $sx1 + 100}]
+    rostercells::rect met2 $subx0 $vy0 $subx1 $vy1
+
+    # Ports.
+    rostercells::pin TOP 1 met1 {*}$rtop
+    rostercells::pin BOT 2 met1 {*}$rbot
+    set i 3
+    foreach t $taps {
+        rostercells::pin T$t $i met1 {*}[dict get $bridge [expr {$t * $k}]]
+        incr i
+    }
+    rostercells::pin SUB $i met2 $subx0 $vy0 $subx1 $vy1
+    rostercells::finish $name
+    return $name
+}
