@@ -7,7 +7,7 @@ set copy [file join $t::root build test ring_fault]
 file delete -force $copy
 file mkdir $copy
 set files [exec git -C $t::root ls-files --cached --others --exclude-standard]
-foreach f [split $files \n] {
+foreach f [lsort -unique [split $files \n]] {
     if {$f eq "" || ![file exists [file join $t::root $f]]} continue
     file mkdir [file join $copy [file dirname $f]]
     file copy [file join $t::root $f] [file join $copy $f]
