@@ -56,9 +56,10 @@ proc t::magic_batch {script} {
 }
 
 # leaf_args LABEL CASES: bad-input cases of leaf procs, all in one Magic
-# session. CASES is a list of: id proc arguments expectation, where the
-# expectation is ok (the cell is drawn: one .mag) or the text the error must
-# contain (nothing written: no .mag).
+# session, in order (a later case may use a cell an earlier one drew).
+# CASES is a list of: id proc arguments expectation, where the expectation
+# is ok (the call returns and writes at least one .mag) or the text the
+# error must contain (nothing written: no .mag).
 proc t::leaf_args {label cases} {
     variable root
     set out [file join $root build test $label]
@@ -83,7 +84,7 @@ puts [list RESULT @ID@ $rc $msg [llength [glob -nocomplain -directory @DIR@ *.ma
             lassign [dict get $results $id] rc msg nmag
             if {$expect eq "ok"} {
                 expect_equal $rc 0 "return code ($msg)"
-                expect_equal $nmag 1 ".mag files written"
+                if {$nmag < 1} { error "no .mag written" }
             } else {
                 expect_equal $rc 1 "return code"
                 if {[string first $expect $msg] < 0} {

@@ -80,3 +80,19 @@ array set rostercells::rules::r {
     met4.1        300
     met4.3        65
 }
+
+# mirror and centroid tilers: via2 and met3 for their buses, as Magic's
+# sky130A.tech quotes them (via2.1a, via2.2, via2.4, via2.4a, met3.2, met3.4
+# from the kit's periphery rules). own.* are the project's bounds on a tiled
+# matched group, not kit rules: they keep a mirror or a pair one block.
+array set rostercells::rules::r {
+    via2.1a          200
+    via2.2           200
+    via2.4           40
+    via2.4a          85
+    met3.2           300
+    met3.4           65
+    own.ratio_max    16
+    own.pair_rows    8
+    own.pair_cols    16
+}
