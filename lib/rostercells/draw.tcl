@@ -125,3 +125,50 @@ proc rostercells::contacts {from to size space} {
     }
     return $out
 }
+
+# place CELL ORIENT X Y: an instance of CELL whose own origin lands on X Y
+# (nm); ORIENT is "" or one of Magic's (90, 180, 270, v, h, ...).
+proc rostercells::place {cell orient x y} {
+    set g [rule grid]
+    box values [expr {$x / $g}] [expr {$y / $g}] [expr {$x / $g}] [expr {$y / $g}]
+    if {$orient eq ""} {
+        getcell $cell child 0 0 parent [expr {$x / $g}] [expr {$y / $g}]
+    } else {
+        getcell $cell $orient child 0 0 parent [expr {$x / $g}] [expr {$y / $g}]
+    }
+}
+
+# tap_strip TAP TCON X0 X1 CY0: a body tap strip across X0..X1: contacts
+# (TCON) in a row whose lower edge is CY0, li over the row, mcon and a met1
+# strip. The tap itself (TAP) is painted by the caller. Cuts sit half a
+# spacing in from the ends, so strips that abut keep licon.2 and mcon.2.
+# Returns the met1 strip's y0 y1.
+proc rostercells::tap_strip {tcon x0 x1 cy0} {
+    set cut [rule licon.1]
+    set cy1 [expr {$cy0 + $cut}]
+    foreach x [contacts [expr {$x0 + [rule licon.2] / 2}] [expr {$x1 - [rule licon.2] / 2}] $cut [rule licon.2]] {
+        rect $tcon $x $cy0 [expr {$x + $cut}] $cy1
+    }
+    rect li $x0 $cy0 $x1 $cy1
+    foreach x [contacts [expr {$x0 + [rule mcon.2] / 2}] [expr {$x1 - [rule mcon.2] / 2}] [rule mcon.1] [rule mcon.2]] {
+        rect mcon $x $cy0 [expr {$x + $cut}] $cy1
+    }
+    set by0 [expr {$cy0 - [rule met1.4]}]
+    set by1 [expr {$cy1 + [rule met1.4]}]
+    rect met1 $x0 $by0 $x1 $by1
+    return [list $by0 $by1]
+}
+
+# xres_width CELL W: W (um) checked to be one of the kit's res_xhigh_po
+# widths; returns it in nm.
+proc rostercells::xres_width {cell wa} {
+    set widths [rule xres.w]
+    set wlist "[join [lmap v [lrange $widths 0 end-1] {format %g [expr {$v / 1000.0}]}] {, }] or [format %g [expr {[lindex $widths end] / 1000.0}]] um"
+    if {![string is double -strict $wa]} {
+        error "$cell: W = '$wa' is not a number (um); kit widths are $wlist"
+    }
+    foreach v $widths {
+        if {abs($wa * 1000.0 - $v) < 1e-6} { return $v }
+    }
+    error "$cell: W = $wa um is not a kit width ($wlist)"
+}

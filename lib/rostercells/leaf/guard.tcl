@@ -67,19 +67,13 @@ proc rostercells::guard_corner {args} {
 # Paints one piece, 0..X1 along x and 0..Y1 across, contacts along x.
 proc rostercells::guard_piece {kind name x1 y1} {
     begin $name
-    set cut [rule licon.1]
     set tap [expr {$kind eq "p" ? "mvpsd" : "mvnsd"}]
     set tcon [expr {$kind eq "p" ? "mvpsc" : "mvnsc"}]
     set cy0 [rule licon.7]
-    set cy1 [expr {$cy0 + $cut}]
     rect $tap 0 0 $x1 $y1
-    foreach x [contacts [expr {[rule licon.2] / 2}] [expr {$x1 - [rule licon.2] / 2}] $cut [rule licon.2]] {
-        rect $tcon $x $cy0 [expr {$x + $cut}] $cy1
-    }
+    tap_strip $tcon 0 $x1 $cy0
+    # li and met1 over the whole piece, so that pieces abut into one ring.
     rect li 0 0 $x1 $y1
-    foreach x [contacts [expr {[rule mcon.2] / 2}] [expr {$x1 - [rule mcon.2] / 2}] [rule mcon.1] [rule mcon.2]] {
-        rect mcon $x $cy0 [expr {$x + $cut}] $cy1
-    }
     rect met1 0 0 $x1 $y1
     if {$kind eq "n"} {
         set nw [rule difftap.19]

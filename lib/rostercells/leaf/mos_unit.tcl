@@ -152,16 +152,7 @@ proc rostercells::mos_unit {kind args} {
 
     # Body tap strip across the unit.
     rect $tap $x0 $ty0 $x1 $ty1
-    foreach x [contacts [expr {$x0 + [rule licon.2] / 2}] [expr {$x1 - [rule licon.2] / 2}] $cut [rule licon.2]] {
-        rect $tcon $x $cy0 [expr {$x + $cut}] $cy1
-    }
-    rect li $x0 $cy0 $x1 $cy1
-    foreach x [contacts [expr {$x0 + [rule mcon.2] / 2}] [expr {$x1 - [rule mcon.2] / 2}] [rule mcon.1] [rule mcon.2]] {
-        rect mcon $x $cy0 [expr {$x + $cut}] $cy1
-    }
-    set by0 [expr {$cy0 - [rule met1.4]}]
-    set by1 [expr {$cy1 + [rule met1.4]}]
-    rect met1 $x0 $by0 $x1 $by1
+    lassign [tap_strip $tcon $x0 $x1 $cy0] by0 by1
 
     if {$kind eq "p"} {
         set nw [rule difftap.19]

@@ -30,18 +30,7 @@ proc rostercells::xres_segment_geometry {args} {
         error "$cell: usage: xres_segment W L ?NAME? (an argument is missing or extra)"
     }
     lassign $args wa la
-    set widths [rule xres.w]
-    set wlist "[join [lmap v [lrange $widths 0 end-1] {format %g [expr {$v / 1000.0}]}] {, }] or [format %g [expr {[lindex $widths end] / 1000.0}]] um"
-    if {![string is double -strict $wa]} {
-        error "$cell: W = '$wa' is not a number (um); kit widths are $wlist"
-    }
-    set w {}
-    foreach v $widths {
-        if {abs($wa * 1000.0 - $v) < 1e-6} { set w $v }
-    }
-    if {$w eq {}} {
-        error "$cell: W = $wa um is not a kit width ($wlist)"
-    }
+    set w [xres_width $cell $wa]
     set l [length_nm $cell L $la [xres_segment_l_min] [rule own.xres_l_max]]
     set name [cell_name $cell [expr {[llength $args] == 3 ? [lindex $args 2] : $cell}]]
 

@@ -173,7 +173,7 @@ proc rostercells::centroid::pair {args} {
         set pattern [expr {$active ? [lindex $rows [expr {$nr - $r}]] : ""}]
         for {set i 0} {$i < $ncol} {incr i} {
             set x [lindex $ox $i]
-            rostercells::match::place $unit $x $y
+            rostercells::place $unit {} $x $y
             if {!$active || $i == 0 || $i == $ncol - 1} {
                 rostercells::match::tie_dummy $un $x $y
                 continue

@@ -84,18 +84,7 @@ proc rostercells::ladder::parse {args} {
     set taps [lsort -integer $taps]
 
     # W: a kit width.
-    set widths [rostercells::rule xres.w]
-    set wlist "[join [lmap v [lrange $widths 0 end-1] {format %g [expr {$v / 1000.0}]}] {, }] or [format %g [expr {[lindex $widths end] / 1000.0}]] um"
-    if {![string is double -strict $wa]} {
-        error "$cell: W = '$wa' is not a number (um); kit widths are $wlist"
-    }
-    set w {}
-    foreach v $widths {
-        if {abs($wa * 1000.0 - $v) < 1e-6} { set w $v }
-    }
-    if {$w eq {}} {
-        error "$cell: W = $wa um is not a kit width ($wlist)"
-    }
+    set w [rostercells::xres_width $cell $wa]
 
     # L: the unit's length, cut into k equal segments on the grid.
     set l [rostercells::length_nm $cell L $la [rostercells::xres_segment_l_min] $l_max]
@@ -155,10 +144,10 @@ proc rostercells::ladder::divider {args} {
     for {set c 0} {$c <= $ns + 1} {incr c} {
         set x [expr {$c * $pitch}]
         if {$c % 2 == 1} {
-            rostercells::ring::place $seg {} $x 0
+            rostercells::place $seg {} $x 0
         } else {
             # Upside down about its own middle: the same y span as upright.
-            rostercells::ring::place $seg v $x $lb
+            rostercells::place $seg v $x $lb
         }
     }
 

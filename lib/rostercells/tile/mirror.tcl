@@ -83,44 +83,30 @@ proc rostercells::match::unit {kind u} {
 }
 
 # frame PATH: port rectangles (labels), bounding box and n-well of a saved
-# leaf .mag, in nm. An unreadable file or a missing port is an error.
+# leaf .mag, in nm, read by the strict .mag reader. An unreadable file or a
+# missing port is an error.
 proc rostercells::match::frame {path} {
-    set g [rostercells::rule grid]
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    if {![regexp -line {^magscale 1 2$} $text]} {
-        error "match::frame: $path is not at magscale 1 2 (5 nm units)"
-    }
-    set layer ""
-    set bx0 {}; set by0 {}; set bx1 {}; set by1 {}
-    set nwell {}
-    set ports [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>$} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> a b c d]} {
-            if {$layer eq "checkpaint"} continue
-            foreach v {a b c d} { set $v [expr {[set $v] * $g}] }
-            if {$bx0 eq ""} { lassign [list $a $b $c $d] bx0 by0 bx1 by1 }
-            set bx0 [expr {min($bx0, $a)}]; set by0 [expr {min($by0, $b)}]
-            set bx1 [expr {max($bx1, $c)}]; set by1 [expr {max($by1, $d)}]
-            if {$layer eq "nwell" && $nwell eq ""} { set nwell [list $a $b $c $d] }
-        } elseif {[regexp {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> a b c d text]} {
-            dict set ports $text [list [expr {$a * $g}] [expr {$b * $g}] [expr {$c * $g}] [expr {$d * $g}]]
+    set m [rostercells::mag::read $path]
+    set bbox {}
+    dict for {layer rects} [dict get $m paint] {
+        foreach r $rects {
+            if {$bbox eq ""} { set bbox $r; continue }
+            lassign $bbox bx0 by0 bx1 by1
+            lassign $r a b c d
+            set bbox [list [expr {min($bx0,$a)}] [expr {min($by0,$b)}] [expr {max($bx1,$c)}] [expr {max($by1,$d)}]]
         }
+    }
+    if {$bbox eq ""} { error "match::frame: $path holds no rectangle" }
+    set nwell {}
+    if {[dict exists $m paint nwell]} { set nwell [lindex [dict get $m paint nwell] 0] }
+    set ports [dict create]
+    foreach l [dict get $m labels] {
+        dict set ports [dict get $l text] [dict get $l rect]
     }
     foreach p {D G S B} {
         if {![dict exists $ports $p]} { error "match::frame: $path has no port $p" }
     }
-    if {$bx0 eq ""} { error "match::frame: $path holds no rectangle" }
-    return [dict create ports $ports bbox [list $bx0 $by0 $bx1 $by1] nwell $nwell]
-}
-
-# place CELL X Y: an instance whose own origin lands on X Y (nm).
-proc rostercells::match::place {cell x y} {
-    set g [rostercells::rule grid]
-    box values [expr {$x / $g}] [expr {$y / $g}] [expr {$x / $g}] [expr {$y / $g}]
-    getcell $cell child 0 0 parent [expr {$x / $g}] [expr {$y / $g}]
+    return [dict create ports $ports bbox $bbox nwell $nwell]
 }
 
 # port U NAME: the rectangle of the unit's port NAME, moved to OX OY.
@@ -211,7 +197,7 @@ proc rostercells::mirror::interdigitated {args} {
     for {set i 0} {$i < $n} {incr i} { lappend ox [expr {$i * $px - $x0}] }
 
     rostercells::begin $name
-    foreach o $ox { rostercells::match::place $unit $o 0 }
+    foreach o $ox { rostercells::place $unit {} $o 0 }
 
     # Tap strips across every gap; gate and source across the active gaps.
     for {set i 0} {$i < $n - 1} {incr i} {

@@ -109,7 +109,7 @@ proc rostercells::passarray::build {args} {
     set core ${name}_core
     rostercells::begin $core
     for {set i 0} {$i < $n} {incr i} {
-        rostercells::ring::place $finger {} [expr {$i * $pitch}] 0
+        rostercells::place $finger {} [expr {$i * $pitch}] 0
     }
     set sbus1 [expr {-600}]
     set sbus0 [expr {$sbus1 - $busw}]

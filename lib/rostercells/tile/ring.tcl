@@ -109,20 +109,20 @@ proc rostercells::ring::around {args} {
     set iy1 [expr {$iy0 + $ny * $unit}]
 
     rostercells::begin $name
-    place $target {} 0 0
+    rostercells::place $target {} 0 0
     for {set i 0} {$i < $nx} {incr i} {
         set x [expr {$ix0 + $i * $unit}]
-        place $edge {} $x [expr {$iy0 - $t}]
-        place $edge v $x [expr {$iy1 + $t}]
+        rostercells::place $edge {} $x [expr {$iy0 - $t}]
+        rostercells::place $edge v $x [expr {$iy1 + $t}]
     }
     for {set j 0} {$j < $ny} {incr j} {
-        place $edge 90 [expr {$ix0 - $t}] [expr {$iy0 + ($j + 1) * $unit}]
-        place $edge 270 [expr {$ix1 + $t}] [expr {$iy0 + $j * $unit}]
+        rostercells::place $edge 90 [expr {$ix0 - $t}] [expr {$iy0 + ($j + 1) * $unit}]
+        rostercells::place $edge 270 [expr {$ix1 + $t}] [expr {$iy0 + $j * $unit}]
     }
-    place $corner {} [expr {$ix0 - $t}] [expr {$iy0 - $t}]
-    place $corner {} $ix1 [expr {$iy0 - $t}]
-    place $corner {} [expr {$ix0 - $t}] $iy1
-    place $corner {} $ix1 $iy1
+    rostercells::place $corner {} [expr {$ix0 - $t}] [expr {$iy0 - $t}]
+    rostercells::place $corner {} $ix1 [expr {$iy0 - $t}]
+    rostercells::place $corner {} [expr {$ix0 - $t}] $iy1
+    rostercells::place $corner {} $ix1 $iy1
     if {$kind eq "n"} {
         # One n-well over the ring and everything inside it.
         set nw [rostercells::rule difftap.19]
@@ -142,17 +142,6 @@ proc rostercells::ring::around {args} {
     }
     rostercells::finish $name
     return $name
-}
-
-# place CELL ORIENT X Y: an instance whose own origin lands on X Y (nm).
-proc rostercells::ring::place {cell orient x y} {
-    set g [rostercells::rule grid]
-    box values [expr {$x / $g}] [expr {$y / $g}] [expr {$x / $g}] [expr {$y / $g}]
-    if {$orient eq ""} {
-        getcell $cell child 0 0 parent [expr {$x / $g}] [expr {$y / $g}]
-    } else {
-        getcell $cell $orient child 0 0 parent [expr {$x / $g}] [expr {$y / $g}]
-    }
 }
 
 # ports CELL: {text index layer x0 y0 x1 y1} (nm) of each port label in the
