@@ -28,6 +28,7 @@ ngspice runs is the count of simulation runs signoff reports in its two runs.
 | 2 | 8 | 15 (signoff spec: pass_finger_ron at 15 corners; ldo has no bench yet) | 0.12 (7 s, `time make test`, 2026-12-24) |
 | 3 | 8 | 45 (pass_finger_ron, mim_unit_cap, xres_segment_res at 15 corners each) | 0.28 (17 s, `time make test` on an empty build/, 2026-12-24) |
 | 4 | 8 | 60 (the above and passarray_ron at 15 corners) | 0.50 (30 s, `time make test` on an empty build/, 2026-12-24) |
+| 5 | 8 | 225 (the above; ladder_ratio, mirror_ratio, pair_offset at 15 corners and 40 mismatch samples each) | 0.78 (47 s wall, 3.1 min of CPU, `time make test` on an empty build/, 2026-12-24) |
 
 ## Characterisation against hand calculation
 
@@ -151,3 +152,63 @@ cores): `passarray::build 100 10` 597 ms against the kit's Magic generator
 drawing one 100-finger pfet_g5v0d10v5 of 1000 um, 227 ms: 2.6 times slower.
 The tiler draws more (straps, buses, two rings, 8 cells); two repeats gave
 2.4 and 3.6 under other load. The kit's generator is measured only there.
+
+### Ladder ratio mismatch (issue 5)
+
+ladder_5: 5 units of res_xhigh_po, W 2.85 um, L 420 um (3 segments of 140
+um each), tap T2; 1.5 MOhm, 2.0 uA at 3.0 V. Bench benches/ladder_ratio.sp.
+Full working in doc/ladder_mismatch.md.
+
+| figure, tt 27 C | simulated | hand | ratio |
+|---|---|---|---|
+| 3 sigma VOUT error from mismatch, 300 samples | 6.39 mV | 6.61 mV | 0.967 |
+| the same, the row's 40 samples | 5.04 mV | 6.61 mV | 0.762 |
+| ratio, no mismatch, every corner | 0.400191 | 0.400191 | 1.000 |
+
+Hand: Pelgrom, 4.64% / sqrt(W L) a segment (the kit's res_xhigh_po
+mismatch term). Runs: `signoff sim signoff/library.toml ladder_ratio
+--corner tt_27 --samples 300` and `signoff run signoff/library.toml --only
+drc,lvs,pex,spec -v`, 2026-12-24 04:52 UTC. The 40-sample set reads low by
+2.1 standard errors; the margin is judged from the hand figure: 1.43 mV
+systematic plus 6.61 mV against the 12 mV divider budget. W 0.69 units would
+miss it (about 27 mV); W 1.41 units reach 13.5 mV (hand).
+Bounds: 3 sigma within 12 mV (the budget's divider line); the ratio within 2
+mV of VOUT at every corner, a fifth of the 10 mV systematic line, which this
+project gives the divider (its own choice, not the plan's).
+
+### Mirror ratio and pair offset (issue 5)
+
+Every finger W 4 um, L 4 um. Mirrors: one row D A B ... D (dummy units at
+the ends, all terminals on B). Pairs: AB over BA (2x2) or ABBA BAAB ABBA BAAB
+(4x4), with a dummy row above and below. Benches benches/mirror_ratio.sp and
+benches/pair_offset.sp. Full working in doc/match_mismatch.md.
+
+| cell | sigma by hand (Pelgrom) | 300 samples | ratio | 40 samples (the row) |
+|---|---|---|---|---|
+| mirror_n1x1 | 2.46 % | 2.49 % | 1.01 | 2.26 % |
+| mirror_n1x4 | 1.95 % | 2.02 % | 1.04 | 2.17 % |
+| mirror_p1x2 | 2.15 % | 2.29 % | 1.06 | 2.55 % |
+| centroid_n2x2 | 1.45 mV | 1.40 mV | 0.97 | 1.30 mV |
+| centroid_n4x4 | 0.725 mV | 0.735 mV | 1.01 | 0.668 mV |
+| centroid_p2x2 | 1.50 mV | 1.52 mV | 1.01 | 1.64 mV |
+| centroid_p4x4 | 0.75 mV | 0.745 mV | 0.99 | 0.76 mV |
+
+Hand: the kit varies vth0 only, 8.2 mV um (n) and 12 mV um (p) a device
+(models_global.spice); the mirrors' hand figures take gm/Id from one
+operating-point probe. Runs: `signoff sim ... --samples 300` and `signoff
+run signoff/library.toml --only drc,lvs,pex,spec -v`, 2026-12-24 05:01:46 UTC.
+Bounds, from the output error budget (amplifier offset 3 sigma times 2.5
+within 25 mV at VOUT, so 10 mV at the input), split root-sum-square: pair
+within 6 mV, mirror within 11 % (8 mV at gm/Id 14 /V); systematic 1 mV and
+1.4 %. Without mismatch the corner rows read zero to solver precision: the A
+and B sides extract alike and the kit has no gradient model, so those rows
+check the wiring and the unit count only.
+
+Found on the way, for the LDO:
+- ngspice draws one mismatch value for an instance and all its m copies, so
+  a schematic with m = N does not average. The matched cells' schematics list
+  one device a finger. The LDO's schematic must do the same for vout_mc to
+  mean anything.
+- With the gates at 1.2 V the n pairs' common source sits at 0.24 V (2x2)
+  and 0.30 V (4x4) at tt 27 C: little room for a tail source, less at ss
+  -40 C. This goes to the error amplifier's sizing (R4).
