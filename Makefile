@@ -9,14 +9,23 @@ MAGIC       := timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC)
 
 # Targets named like folders (layout, ...) must be phony, or make calls them
 # up to date and builds nothing.
-.PHONY: all layout test tests signoff signoff-library signoff-ldo pending clean relock check-taps check-rings
+.PHONY: all layout test tests signoff signoff-library signoff-ldo pending clean relock check-taps check-rings gds extract
 
-all: layout signoff
+all: layout gds extract signoff
 
 layout:
 	mkdir -p build/mag build/log
 	$(MAGIC) layout/library.tcl > build/log/layout-library.txt 2>&1 \
 	  || { tail -30 build/log/layout-library.txt; exit 1; }
+
+# GDS of every built cell (Magic adds the thick-oxide marker and implants).
+gds: layout
+	$(MAGIC) layout/write_gds.tcl > build/log/gds.txt 2>&1 || { tail -30 build/log/gds.txt; exit 1; }
+	test -n "$$(ls build/gds/*.gds)"
+
+# Extracted netlists of every library cell: build/extracted/CELL.spice.
+extract: layout
+	signoff extract signoff/library.toml
 
 # One signoff run a configuration; only PASS or OPEN lets make go on.
 signoff: signoff-library signoff-ldo

@@ -12,8 +12,14 @@ No kit cell and no kit device generator is used.
 
 ## Commands
 
-    make          layouts, views and one signoff run a configuration
-    make test     the tests: tests/run.tcl, then one signoff run a configuration
+    make          layouts, GDS, extracted netlists and one signoff run a configuration
+    make test     the tests: tests/run.tcl, make check-taps, make check-rings,
+                  then one signoff run a configuration
+
+Other targets: `make layout` (build/mag), `make gds` (build/gds), `make
+extract` (build/extracted), `make check-rings` (the ring-continuity check
+on every ringed cell), `make check-taps` (the stand-in LVS of the guard
+pieces).
 
 `make test` fails unless each signoff verdict is PASS or OPEN, and prints
 signoff/pending, the list of what is not built or not met yet.
@@ -33,7 +39,9 @@ signoff/pending, the list of what is not built or not met yet.
 
 ## Layout of the repository
 
-    lib/rostercells/   the library (Tcl package rostercells): rules.tcl, draw.tcl, leaf/
+    lib/rostercells/   the library (Tcl package rostercells): rules.tcl, draw.tcl,
+                       wire.tcl, mag.tcl (a strict .mag reader), leaf/, tile/,
+                       check/ (ring.tcl, the ring-continuity check; wires.tcl)
     layout/            Magic Tcl scripts that build cells from the library
     cells/             hand-written SPICE schematics, one a cell
     benches/           ngspice decks that signoff runs
@@ -55,6 +63,14 @@ In Magic, with the sky130A rc file:
     set rostercells::magdir build/mag
     rostercells::pass_finger 10              ;# W = 10 um, L = 0.5 um
     rostercells::nmos_unit 2 1 2 my_nmos     ;# W, L in um, 2 fingers, cell name
+
+Tilers place leaf cells and draw their own wiring:
+
+    rostercells::ring::around pmos_unit n                 ;# n-tap ring, well tied
+    rostercells::passarray::build 64 10                   ;# 64 fingers of 10 um, 10 mA
+    rostercells::mirror::interdigitated n {4 4 2} 4       ;# 1:4, units W L NF
+    rostercells::centroid::pair n {4 4 2}                 ;# AB over BA
+    rostercells::ladder::divider 5 2 2.85 420             ;# 5 units, tap at 2
 
 A bad argument stops the call with an error naming the argument and its
 limit, before anything is drawn or written.
