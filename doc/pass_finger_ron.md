@@ -148,7 +148,7 @@ Each bound is the 15-corner extreme of run A widened by 10%, rounded outward to 
 | pass_finger_ron_fbb | ron_fbb_ohm | 455 Ohm (0.9 x 510.11) | 955 Ohm (1.1 x 865.89) |
 
 Why 10%:
-- The extraction carries capacitance only. The met1 strips and contacts add a few Ohm that the figure does not hold.
+- The extraction carries capacitance only. The contacts, diffusion and met1 add about 46 Ohm a finger (7% at tt 27 C) that the figure does not hold: the rc extraction of the pass arrays found it later (doc/passarray_ron.md). An earlier version of this page said "a few Ohm"; that was wrong.
 - Model and simulator releases move a figure like this by a few percent.
 - A factor of 2 still fails both ways: a lost half finger, a doubled L, a gate not fully on, two fingers in parallel.
 
