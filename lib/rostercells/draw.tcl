@@ -172,3 +172,8 @@ proc rostercells::xres_width {cell wa} {
     }
     error "$cell: W = $wa um is not a kit width ($wlist)"
 }
+
+# tag NM: a length in nm as a part of a cell name: 10000 -> 10, 420 -> 0p42.
+proc rostercells::tag {nm} {
+    return [string map {. p} [format %g [expr {$nm / 1000.0}]]]
+}

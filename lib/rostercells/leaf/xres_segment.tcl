@@ -42,8 +42,16 @@ proc rostercells::xres_segment_geometry {args} {
     set tw [expr {[rule licon.1] + 2 * [rule licon.7]}]
     set tx1 [expr {-[rule poly.9]}]
     set tx0 [expr {$tx1 - $tw}]
+    set y0 [expr {-$head}]
+    set y1 [expr {$lb + $head}]
+    # The tap strip's contact column and its met1 (port SUB), met1.5 around.
+    set cx [expr {$tx0 + [rule licon.7]}]
+    set cz0 [expr {$y0 + [rule licon.7]}]
+    set cz1 [expr {$y1 - [rule licon.7]}]
+    set sub [list [expr {$cx - [rule met1.5]}] [expr {$cz0 - [rule met1.5]}] \
+        [expr {$cx + [rule licon.1] + [rule met1.5]}] [expr {$cz1 + [rule met1.5]}]]
     return [dict create name $name w $w l $l lb $lb head $head \
-        tx0 $tx0 tx1 $tx1 y0 [expr {-$head}] y1 [expr {$lb + $head}]]
+        tx0 $tx0 tx1 $tx1 y0 $y0 y1 $y1 cx $cx cz0 $cz0 cz1 $cz1 sub $sub]
 }
 
 # xres_segment_pitch W: the least x pitch in nm at which segments of width W
@@ -79,9 +87,6 @@ proc rostercells::xres_segment {args} {
     # Substrate tap: a thick-oxide p+ strip up the left side, contacts, li,
     # mcon and met1.
     set cut [rule licon.1]
-    set cx [expr {$tx0 + [rule licon.7]}]
-    set cz0 [expr {$y0 + [rule licon.7]}]
-    set cz1 [expr {$y1 - [rule licon.7]}]
     rect mvpsd $tx0 $y0 $tx1 $y1
     foreach y [contacts $cz0 $cz1 $cut [rule licon.2]] {
         rect mvpsc $cx $y [expr {$cx + $cut}] [expr {$y + $cut}]
@@ -90,10 +95,7 @@ proc rostercells::xres_segment {args} {
     foreach y [contacts $cz0 $cz1 [rule mcon.1] [rule mcon.2]] {
         rect mcon $cx $y [expr {$cx + $cut}] [expr {$y + $cut}]
     }
-    set sx0 [expr {$cx - [rule met1.5]}]
-    set sx1 [expr {$cx + $cut + [rule met1.5]}]
-    set sy0 [expr {$cz0 - [rule met1.5]}]
-    set sy1 [expr {$cz1 + [rule met1.5]}]
+    lassign $sub sx0 sy0 sx1 sy1
     rect met1 $sx0 $sy0 $sx1 $sy1
 
     # Ports, in the order A B SUB (the kit's r0 r1 sub).

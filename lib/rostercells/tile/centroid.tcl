@@ -188,11 +188,11 @@ proc rostercells::centroid::pair {args} {
             # The gate strip is narrower than a via1: a met1 pad holds it.
             rostercells::rect met1 [expr {$cg - $via1 / 2 - $m1}] [expr {$y + $gmid - $via1 / 2}] \
                 [expr {$cg + $via1 / 2 + $m1}] [expr {$y + $gmid + $via1 / 2}]
-            rostercells::match::via1_at $cg [expr {$y + $gmid}]
+            rostercells::wire::via1_at $cg [expr {$y + $gmid}]
             rostercells::rect met1 [expr {$x + $sx1 - 50}] [expr {$y + $sy0}] [expr {$cs + $via1 / 2 + $m1}] [expr {$y + $sy1}]
-            rostercells::match::via1_at $cs [expr {$y + $smid}]
+            rostercells::wire::via1_at $cs [expr {$y + $smid}]
             foreach {c b} [list $cg G$side $cd D$side $cs S] {
-                rostercells::match::via2_at $c [expr {$y + [rostercells::match::mid {*}$band($b)]}]
+                rostercells::wire::via2_at $c [expr {$y + [rostercells::match::mid {*}$band($b)]}]
             }
         }
         # Tap strips across the gaps, and out to the tap line.
@@ -220,7 +220,7 @@ proc rostercells::centroid::pair {args} {
         lassign $band($b) b0 b1
         rostercells::rect met2 $lx0 [expr {$ya + $b0}] $lx1 [expr {$yz + $b1}]
         for {set r 1} {$r <= $nr} {incr r} {
-            rostercells::match::via2_at [rostercells::match::mid $lx0 $lx1] [expr {[lindex $oy $r] + [rostercells::match::mid $b0 $b1]}]
+            rostercells::wire::via2_at [rostercells::match::mid $lx0 $lx1] [expr {[lindex $oy $r] + [rostercells::match::mid $b0 $b1]}]
         }
     }
     set tb0 [expr {[lindex $oy 0] + $by0}]

@@ -98,11 +98,6 @@ proc rostercells::ladder::parse {args} {
     return [dict create n $n taps $taps w $w l $l k $k lseg [expr {$l / $k}] name $name]
 }
 
-# tag V: a length in nm as a name part, 2850 -> 2p85, 140000 -> 140.
-proc rostercells::ladder::tag {v} {
-    return [string map {. p} [format %g [expr {$v / 1000.0}]]]
-}
-
 proc rostercells::ladder::divider {args} {
     variable bridge_w
     set p [parse {*}$args]
@@ -111,7 +106,7 @@ proc rostercells::ladder::divider {args} {
     set lum [expr {$lseg / 1000.0}]
 
     # The segment, drawn once under a name that says its size.
-    set seg xres_segment_w[tag $w]_l[tag $lseg]
+    set seg xres_segment_w[rostercells::tag $w]_l[rostercells::tag $lseg]
     rostercells::xres_segment $wum $lum $seg
     set sg [rostercells::xres_segment_geometry $wum $lum]
     set lb [dict get $sg lb]
@@ -119,14 +114,8 @@ proc rostercells::ladder::divider {args} {
     set y1 [dict get $sg y1]
     set pitch [rostercells::xres_segment_pitch $wum]
 
-    # The segment's tap strip met1, as xres_segment draws it (x from the
-    # segment's origin).
-    set cut [rostercells::rule licon.1]
-    set cx [expr {[dict get $sg tx0] + [rostercells::rule licon.7]}]
-    set sx0 [expr {$cx - [rostercells::rule met1.5]}]
-    set sx1 [expr {$cx + $cut + [rostercells::rule met1.5]}]
-    set sy0 [expr {$y0 + [rostercells::rule licon.7] - [rostercells::rule met1.5]}]
-    set sy1 [expr {$y1 - [rostercells::rule licon.7] + [rostercells::rule met1.5]}]
+    # The segment's tap strip met1 (port SUB), x from the segment's origin.
+    lassign [dict get $sg sub] sx0 sy0 sx1 sy1
 
     # Bridges: met1.2 past the ends of the tap strips, above and below.
     set sp [rostercells::rule met1.2]

@@ -31,9 +31,8 @@ namespace eval rostercells::match {
     variable strap 320
     variable bus 400
     variable clear 400
-    # Magic's via boxes: the cut and its enclosure each side.
-    variable via1 [expr {[rostercells::rule via.1a] + 2 * [rostercells::rule via.4a]}]
-    variable via2 [expr {[rostercells::rule via2.1a] + 2 * [rostercells::rule via2.4]}]
+    # Magic's via1 box: the cut and its enclosure each side.
+    variable via1 $rostercells::wire::via1_size
 }
 
 # kind CELL KIND: n or p, else an error naming KIND.
@@ -57,14 +56,9 @@ proc rostercells::match::units {cell units} {
     return [dict create w $w l $l nf $nf wum [expr {$w / 1000.0}] lum [expr {$l / 1000.0}]]
 }
 
-# tag NM: a length in nm as a name part, 4000 -> 4, 420 -> 0p42.
-proc rostercells::match::tag {nm} {
-    return [string map {. p} [format %g [expr {$nm / 1000.0}]]]
-}
-
 # unit_name KIND UNITS-DICT: the unit cell's name.
 proc rostercells::match::unit_name {kind u} {
-    return "${kind}mos_unit_w[tag [dict get $u w]]_l[tag [dict get $u l]]_nf[dict get $u nf]"
+    return "${kind}mos_unit_w[rostercells::tag [dict get $u w]]_l[rostercells::tag [dict get $u l]]_nf[dict get $u nf]"
 }
 
 # unit KIND UNITS-DICT: draws the unit cell and returns a dict of its
@@ -120,18 +114,6 @@ proc rostercells::match::mid {a b} {
     return [rostercells::snap_down [expr {($a + $b) / 2}]]
 }
 
-# via1_at X Y / via2_at X Y: one via box centred on X Y (nm).
-proc rostercells::match::via1_at {x y} {
-    variable via1
-    set h [expr {$via1 / 2}]
-    rostercells::rect via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-proc rostercells::match::via2_at {x y} {
-    variable via2
-    set h [expr {$via2 / 2}]
-    rostercells::rect via2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
 # tie_dummy U OX OY: ties the D, G and S of a unit placed at OX OY to its B:
 # a met1 strap over the left dummy finger from the gate strip to the tap
 # strip, the source bus drawn out to it on met1, and the drain bar drawn out
@@ -149,7 +131,7 @@ proc rostercells::match::tie_dummy {u ox oy} {
     lassign [port $u D $ox $oy] dx0 dy0 - dy1
     set m1 [expr {[rostercells::rule via.5a] - [rostercells::rule via.4a]}]
     rostercells::rect met2 [expr {$cx - $via1 / 2 - $m1}] $dy0 [expr {$dx0 + 50}] $dy1
-    via1_at $cx [mid $dy0 $dy1]
+    rostercells::wire::via1_at $cx [mid $dy0 $dy1]
 }
 
 # ---- mirror ----

@@ -73,11 +73,6 @@ proc rostercells::passarray::strap_width {} {
     return [rostercells::snap_down [expr {($pitch - 2 * [rostercells::rule met2.2]) / 2}]]
 }
 
-# tag W: a width in nm as a name part, 10000 -> 10, 420 -> 0p42.
-proc rostercells::passarray::tag {w} {
-    return [string map {. p} [format %g [expr {$w / 1000.0}]]]
-}
-
 proc rostercells::passarray::build {args} {
     variable margin
     variable j_met2_ma_um
@@ -86,7 +81,7 @@ proc rostercells::passarray::build {args} {
     set wum [expr {$w / 1000.0}]
 
     # The finger, drawn once under a name that says its width.
-    set finger pass_finger_w[tag $w]
+    set finger pass_finger_w[rostercells::tag $w]
     rostercells::pass_finger $wum $finger
     set g [rostercells::pass_finger_geometry $wum]
     set pitch [dict get $g pitch]
