@@ -1,6 +1,10 @@
-* passarray_32: 32 pass fingers (pfet_g5v0d10v5, W = 10 um, L = 0.5 um each) in
-* parallel, in one n-well on the body B with an n-tap ring, and a p-tap ring
-* on VSS (the substrate) outside. VSS touches no device: it is the guard.
+*---------------------------------------------------------------
+* passarray_32.spice --- 32 pass fingers with n and p rings
+*---------------------------------------------------------------
+* 32 fingers of pfet_g5v0d10v5 (W 10 um, L 0.5 um) in parallel, in one
+* n-well. The n-tap ring is strapped in met1 to the fingers' B strip at both
+* ends. The p-tap ring outside is the port VSS in its own metal and touches
+* no device because it is the guard, tied to the substrate.
 .subckt passarray_32 D G S B VSS
 XM1 D G S B sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=32
 .ends

@@ -1,8 +1,8 @@
-# The library-level case of the fault ring_edge_removed: the patch
-# tests/faults/ring_edge_removed_library.patch, applied to a copy of the
-# project, deletes one edge cell from the ring of ring_nmos_unit, and
-# `make check-rings` in that copy must fail on that cell. The same copy
-# without the patch must pass, so the failure is the patch's.
+#---------------------------------------------------------------
+# test_ring_fault.tcl --- make check-rings with one ring edge removed
+#---------------------------------------------------------------
+
+# Copy of the project
 set copy [file join $t::root build test ring_fault]
 file delete -force $copy
 file mkdir $copy
@@ -13,6 +13,7 @@ foreach f [lsort -unique [split $files \n]] {
     file copy [file join $t::root $f] [file join $copy $f]
 }
 
+# The copy passes first, so the failure after the patch is the patch's.
 t::check "ring fault: check-rings passes on the copy without the patch" {
     set rc [catch {exec make -C $copy check-rings 2>@1} out]
     t::expect_equal $rc 0 "make check-rings ([string range $out end-300 end])"

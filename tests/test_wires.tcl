@@ -1,10 +1,11 @@
-# The stand-in LVS for device-less cells (lib/rostercells/check/wires.tcl)
-# on small committed fixtures, then on the four guard pieces as built.
+#---------------------------------------------------------------
+# test_wires.tcl --- stand-in LVS of device-less cells
+#---------------------------------------------------------------
 source [file join $t::root lib rostercells check wires.tcl]
-set fx [file join $t::root tests fixtures wires]
+set fx [file join $t::root tests cases wires]
 
 proc wires_verdict {ext sch} {
-    set fx [file join $t::root tests fixtures wires]
+    set fx [file join $t::root tests cases wires]
     if {[catch {rostercells::check::wire_cell guard_edge_n [file join $fx $ext] [file join $fx $sch]} p]} {
         return [list error $p]
     }

@@ -1,5 +1,9 @@
-# Guard rings around a leaf cell and around a tiled cell.
+#---------------------------------------------------------------
+# tile_ring.tcl --- guard-ring examples of the library
+#---------------------------------------------------------------
+# Leaf cells in one ring each
 rostercells::ring::around pmos_unit n
 rostercells::ring::around nmos_unit p
-# A pmos_unit in its n-well ring, then a p-tap ring around that tiled cell.
+
+# ring_pmos_unit inside a p ring on VSS
 rostercells::ring::around ring_pmos_unit p -net VSS -name ring_pmos_unit_np

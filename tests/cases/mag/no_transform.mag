@@ -1,0 +1,7 @@
+magic
+tech sky130A
+timestamp 0
+use array_piece a
+timestamp 0
+box 0 0 10 20
+<< end >>

@@ -1,0 +1,6 @@
+magic
+tech sky130A
+timestamp 0
+<< mvnsubdiff >>
+rect 0 0 40 200
+<< end >>

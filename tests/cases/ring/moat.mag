@@ -1,0 +1,52 @@
+magic
+tech sky130A
+timestamp 0
+use guard_edge_m b0
+timestamp 0
+transform 1 0 -50 0 1 -90
+box 0 0 200 40
+use guard_edge_m b1
+timestamp 0
+transform 1 0 150 0 1 -90
+box 0 0 200 40
+use guard_edge_m t0
+timestamp 0
+transform 1 0 -50 0 1 350
+box 0 0 200 40
+use guard_edge_m t1
+timestamp 0
+transform 1 0 150 0 1 350
+box 0 0 200 40
+use guard_edge_mv l0
+timestamp 0
+transform 1 0 -90 0 1 -50
+box 0 0 40 200
+use guard_edge_mv l1
+timestamp 0
+transform 1 0 -90 0 1 150
+box 0 0 40 200
+use guard_edge_mv r0
+timestamp 0
+transform 1 0 350 0 1 -50
+box 0 0 40 200
+use guard_edge_mv r1
+timestamp 0
+transform 1 0 350 0 1 150
+box 0 0 40 200
+use guard_corner_m c0
+timestamp 0
+transform 1 0 -90 0 1 -90
+box 0 0 40 40
+use guard_corner_m c1
+timestamp 0
+transform 1 0 350 0 1 -90
+box 0 0 40 40
+use guard_corner_m c2
+timestamp 0
+transform 1 0 -90 0 1 350
+box 0 0 40 40
+use guard_corner_m c3
+timestamp 0
+transform 1 0 350 0 1 350
+box 0 0 40 40
+<< end >>

@@ -47,7 +47,7 @@ signoff/pending, the list of what is not built or not met yet.
     benches/           ngspice decks that signoff runs
     signoff/           configurations, the locked limits and the pending list
     tests/             tclsh tests (tests/run.tcl)
-    doc/               review table and reports
+    doc/               design review table, CI time, reports
     tools/relock.sh    copies the locked files in: make relock LOCK=<shared lock folder>
     tools/bench_passarray_draw.tcl   drawing time of the pass-array tiler against
                                      the kit's generator (a benchmark, run by hand)

@@ -1,0 +1,20 @@
+# rostercells: CI time
+
+## 1. Budget
+
+CI must end within 60 minutes on 2 cores. Each line of the table below is
+one `make test` on an empty build/ on this machine, run by the issue named.
+The count of ngspice runs is the count signoff reports in its runs of both
+configurations. CPU minutes are user plus system time of the whole `make
+test`. Every issue adds its line.
+
+## 2. Runs and minutes of `make test`
+
+The table lists every recorded `make test`.
+
+| issue | cores | ngspice runs | wall | CPU | run |
+|---|---|---|---|---|---|
+| 2 | 8 | 15: pass_finger_ron at 15 corners (the LDO has no bench yet) | 7 s | not recorded | `time make test`, 2026-12-24 |
+| 3 | 8 | 45: pass_finger_ron, mim_unit_cap, xres_segment_res at 15 corners each | 17 s | not recorded | `time make test`, 2026-12-24 |
+| 4 | 8 | 60: the above and passarray_ron at 15 corners | 30 s | not recorded | `time make test`, 2026-12-24 |
+| 5 | 8 | 225: the above, and ladder_ratio, mirror_ratio, pair_offset at 15 corners and on 40 mismatch samples each | 47 s | 3.1 min | `time make test`, 2026-12-24 |
