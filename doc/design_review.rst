@@ -91,7 +91,7 @@ The table lists each finding in the order of the review.
      - medium
      - One signoff run a configuration in make test; each bench simulates
        only its window; every issue records its runs and minutes.
-     - The CI-time table (CI time, section 2), issues 2 to 9.
+     - The CI-time table (CI time, section 2), issues 2 to 5 and 9.
    * - R10
      - The five error terms added to exactly 90 mV, and a 40 dB amplifier
        gave 20 to 26 mV of line error near dropout.

@@ -18,3 +18,7 @@ The table lists every recorded `make test`.
 | 3 | 8 | 45: pass_finger_ron, mim_unit_cap, xres_segment_res at 15 corners each | 17 s | not recorded | `time make test`, 2026-12-24 |
 | 4 | 8 | 60: the above and passarray_ron at 15 corners | 30 s | not recorded | `time make test`, 2026-12-24 |
 | 5 | 8 | 225: the above, and ladder_ratio, mirror_ratio, pair_offset at 15 corners and on 40 mismatch samples each | 47 s | 3.1 min | `time make test`, 2026-12-24 |
+| 9 | 8 | 225: the same benches as issue 5 | 88 s | 5.3 min | `time bash .ci/run` on a clean clone with an empty HOME, 2026-12-24 |
+
+On 2 cores the CPU time of issue 9 projects to about 2.7 minutes of wall
+time, if the runs share both cores fully.
