@@ -7,6 +7,7 @@ namespace eval rostercells::mag {}
 #   paint   LAYER -> {x0 y0 x1 y1} ..., layer names as written
 #   uses    cell inst path transform box array
 #   labels  layer rect text port
+#   props   NAME -> value, FIXED_BBOX in nm
 proc rostercells::mag::read {path} {
     if {![file readable $path]} { error "cannot read $path" }
     set fh [open $path r]
@@ -19,6 +20,7 @@ proc rostercells::mag::read {path} {
     set raw     {}
     set uses    {}
     set labels  {}
+    set props   [dict create]
     set use     {}
     set n       0
     if {[string trim [lindex $lines 0]] ne "magic"} {
@@ -99,7 +101,17 @@ proc rostercells::mag::read {path} {
                 dict set last port $idx
                 lset labels end $last
             }
-            string { if {$section ne "properties"} { error "$path:$n: unparsed line: $line" } }
+            string {
+                if {$section ne "properties" || [llength $words] < 2} { error "$path:$n: unparsed line: $line" }
+                set value [lrange $words 2 end]
+                if {[lindex $words 1] eq "FIXED_BBOX"} {
+                    set value [ints $path $n $value 4]
+                    if {[lindex $value 0] > [lindex $value 2] || [lindex $value 1] > [lindex $value 3]} {
+                        error "$path:$n: FIXED_BBOX with its corners swapped: $line"
+                    }
+                }
+                dict set props [lindex $words 1] $value
+            }
             default { error "$path:$n: unparsed line: $line" }
         }
     }
@@ -131,7 +143,10 @@ proc rostercells::mag::read {path} {
         dict set l rect [scale_list [dict get $l rect] $s]
         lappend nlabels $l
     }
-    return [dict create scale $s tech $tech paint $paint uses $nuses labels $nlabels]
+    if {[dict exists $props FIXED_BBOX]} {
+        dict set props FIXED_BBOX [scale_list [dict get $props FIXED_BBOX] $s]
+    }
+    return [dict create scale $s tech $tech paint $paint uses $nuses labels $nlabels props $props]
 }
 
 # Magic stops reading a file at a use with no transform or box line.
