@@ -1,38 +1,42 @@
 mim_unit capacitance: plate-to-plate capacitance from the AC current at one frequency
-* Four plates, each with drivers of its own, in one AC run:
-* X1 mim_unit (10 x 10 um), X2 the Miller plate (30 x 30 um),
-* X3 the feed-forward plate (22.2 x 22.2 um), X4 the smallest plate (1 x 1 um).
-* Top plate T: {vdd} DC with 1 V AC. Bottom plate B: to ground through a 0 V
-* source, so its current is the T-to-B current alone; T's wiring to the
-* substrate returns through ground, not through it.
-* C = |I(B)| / (2 pi f |V(T)|). The kit's plate has no resistance, so f does not matter.
+*---------------------------------------------------------------
+* mim_unit_cap.sp --- plate capacitance of four mim_unit sizes
+*---------------------------------------------------------------
+* Each LOZ returns to ground through its own 0 V source, which reads the
+* HIZ-to-LOZ current alone; HIZ's wiring to the substrate returns through
+* ground instead. C = |I(LOZ)| / (2 pi f |V(HIZ)|), and the kit's plate has
+* no resistance, so f does not matter.
 .param vdd = 3.3
 
-VT1 t1 0 DC {vdd} AC 1
-VB1 b1 0 0
-X1 t1 b1 mim_unit
+* mim_unit, 10 x 10 um
+VH1 hiz1 0 DC {vdd} AC 1
+VL1 loz1 0 0
+X1 hiz1 loz1 mim_unit
 
-VT2 t2 0 DC {vdd} AC 1
-VB2 b2 0 0
-X2 t2 b2 mim_unit_w30_l30
+* Miller plate, 30 x 30 um
+VH2 hiz2 0 DC {vdd} AC 1
+VL2 loz2 0 0
+X2 hiz2 loz2 mim_unit_w30_l30
 
-VT3 t3 0 DC {vdd} AC 1
-VB3 b3 0 0
-X3 t3 b3 mim_unit_w22p2_l22p2
+* Feed-forward plate, 22.2 x 22.2 um
+VH3 hiz3 0 DC {vdd} AC 1
+VL3 loz3 0 0
+X3 hiz3 loz3 mim_unit_w22p2_l22p2
 
-VT4 t4 0 DC {vdd} AC 1
-VB4 b4 0 0
-X4 t4 b4 mim_unit_w1_l1
+* Smallest plate, 1 x 1 um
+VH4 hiz4 0 DC {vdd} AC 1
+VL4 loz4 0 0
+X4 hiz4 loz4 mim_unit_w1_l1
 
 .control
-* One thread a ngspice run (budget rule).
+* One thread a ngspice run (budget rule)
 set num_threads = 1
 ac lin 1 1meg 1meg
 let w = 2 * pi * real(frequency)
-let cap_ff = mag(i(vb1)) / (w * mag(v(t1))) * 1e15
-let cap_w30_l30_ff = mag(i(vb2)) / (w * mag(v(t2))) * 1e15
-let cap_w22p2_l22p2_ff = mag(i(vb3)) / (w * mag(v(t3))) * 1e15
-let cap_w1_l1_ff = mag(i(vb4)) / (w * mag(v(t4))) * 1e15
+let cap_ff = mag(i(vl1)) / (w * mag(v(hiz1))) * 1e15
+let cap_w30_l30_ff = mag(i(vl2)) / (w * mag(v(hiz2))) * 1e15
+let cap_w22p2_l22p2_ff = mag(i(vl3)) / (w * mag(v(hiz3))) * 1e15
+let cap_w1_l1_ff = mag(i(vl4)) / (w * mag(v(hiz4))) * 1e15
 echo "cap_ff = $&cap_ff"
 echo "cap_w30_l30_ff = $&cap_w30_l30_ff"
 echo "cap_w22p2_l22p2_ff = $&cap_w22p2_l22p2_ff"

@@ -1,7 +1,9 @@
 passarray on-resistance at |VGS| = vdd, |VDS| = 50 mV, body at the source
-* The three library sizes side by side, one operating point for all three.
-* Same conditions as pass_finger_ron: source at vdd, gate at 0, drain at
-* vdd - vds, body at the source; VSS (the p-tap ring) at 0.
+*---------------------------------------------------------------
+* passarray_ron.sp --- on-resistance of the three pass arrays
+*---------------------------------------------------------------
+* pass_finger_ron's conditions. One deck holds the three sizes, so the
+* figures carry the size in their names.
 .param vdd = 3.3
 .param vds = 0.05
 
@@ -17,10 +19,10 @@ X32 d32 g s s 0 passarray_32
 X64 d64 g s s 0 passarray_64
 
 .control
-* One thread a ngspice run (budget rule).
+* One thread a ngspice run (budget rule)
 set num_threads = 1
 op
-* Ron = |VDS| / |I(drain)|, port to port, so the buses are inside the figure.
+* Port to port, so the buses are inside the figure
 let ron_16_ohm = (v(s) - v(d16)) / abs(i(vd16))
 let ron_32_ohm = (v(s) - v(d32)) / abs(i(vd32))
 let ron_64_ohm = (v(s) - v(d64)) / abs(i(vd64))

@@ -1,6 +1,6 @@
-* mim_unit: one cap_mim_m3_1 plate, W = 10 um, L = 10 um, as drawn by
-* layout/library/leaf_mim.tcl. The default size.
-* Ports T B: T the top plate (met4), B the bottom plate (met3).
-.subckt mim_unit T B
-XC1 T B sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=1
+*---------------------------------------------------------------
+* mim_unit.spice --- one cap_mim_m3_1 plate, 10 x 10 um, the default
+*---------------------------------------------------------------
+.subckt mim_unit HIZ LOZ
+XC1 HIZ LOZ sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=1
 .ends

@@ -164,21 +164,27 @@ The table lists each finding in the order of the review.
      - high
      - Every cell carries an abutment box; a script places every pair both
        ways and signoff judges them.
-     - Not built yet (issue 10).
+     - Abutment boxes (FIXED_BBOX) on every cell and 113 pair cells judged
+       by signoff drc, lvs and pex: the abutment boxes and cell pairs
+       report, issue 10.
    * - R19
      - Each pass finger sits on its own diffusion: twice the source junction
        and area, and the buses inside the well.
      - medium
      - Alternate fingers mirrored onto shared diffusion, own body taps kept,
        buses out of the well.
-     - Not built yet (issue 10).
+     - passarray_* on shared diffusion, 0.81 to 0.86 times the kit
+       device's area per um and half the source junction: the passarray
+       on-resistance report, issue 10.
    * - R20
      - Schematics without as, ad, ps and pd give leakage wrong by orders of
        magnitude.
      - medium
      - Junction geometry on every device in a leakage path; the study uses
        the extracted geometry.
-     - Not built yet: sizing:fbb_study.
+     - Pass finger and pass array schematics carry as, ad, ps and pd from
+       the drawn geometry, compared with Magic's extraction (issue 10); not
+       built yet: sizing:fbb_study.
    * - R21
      - The sense check at 10 Hz fails a stable loop of 104 dB DC gain.
      - high
@@ -198,7 +204,8 @@ The table lists each finding in the order of the review.
      - high
      - The pair script joins the substrate taps into one port and keeps
        every other port apart.
-     - Not built yet (issue 10).
+     - Pair schematics join the substrate ports in one port SUB and keep
+       every other port apart; 113 pairs pass lvs (issue 10).
    * - R24
      - The mismatch transient rows ran at tt 27 C, away from their thin
        case at 125 C.

@@ -1,19 +1,19 @@
-# Bad input to the mirror and centroid tilers: each case just past its limit
-# stops with an error that names the argument and the limit, and writes no
-# .mag; the value at the limit draws the cell (the unit and the tiled cell).
-# All Magic cases run in one Magic session. The row orders come first, in
-# tclsh.
+#---------------------------------------------------------------
+# test_match_args.tcl --- mirror and centroid tilers' argument limits
+#---------------------------------------------------------------
+# A refused call names the argument and its limit and writes no .mag; a
+# call at the limit draws the cell.
 
 lappend auto_path [file join $t::root lib]
 package require rostercells
 
-# Mirror rows: A in the middle; 1:K by unit count.
+# Mirror rows
 foreach {k want} {1 {A B} 2 {B A B} 3 {B A B B} 4 {B B A B B}} {
     t::check "mirror order 1:$k" {
         t::expect_equal [rostercells::mirror::order $k] $want "row"
     }
 }
-# Centroid rows: the defaults and the names they give.
+# Centroid rows and names
 t::check "centroid default rows" {
     set p [rostercells::centroid::parse n {2 1 2}]
     t::expect_equal [dict get $p rows] {AB BA} "rows"
@@ -22,6 +22,12 @@ t::check "centroid default rows" {
 t::check "centroid 4x4 name" {
     set p [rostercells::centroid::parse p {2 1 2} ABBA BAAB ABBA BAAB]
     t::expect_equal [dict get $p name] centroid_p4x4 "name"
+}
+
+# Bus slots: A and B trade places from row to row
+t::check "centroid bus slots, rows 1 and 2" {
+    t::expect_equal [rostercells::centroid::row_buses 1] {GA GB S DB DA} "row 1"
+    t::expect_equal [rostercells::centroid::row_buses 2] {GB GA S DA DB} "row 2"
 }
 
 # id proc arguments expectation (ok, or a text the error must contain)
@@ -61,6 +67,8 @@ t::leaf_args match_args {
     ce_centroid      centroid::pair {n {2 1 2} AAB BBA}               {ROWS: A and B do not share one centroid}
     ce_letters       centroid::pair {n {2 1 2} AC CA}                 {ROWS: row 1 'AC' is not a string of A and B}
     ce_ragged        centroid::pair {n {2 1 2} AB BAAB}               {ROWS: row 2 'BAAB' has 4 units, row 1 has 2}
+    ce_upright_ok    centroid::pair {n {2 1 2} AA BB BB AA -name ce_up} ok
+    ce_upright       centroid::pair {n {2 1 2} AAAB BBBB BAAA}        {ROWS: the upright rows (1st, 3rd, ... from the bottom) hold 6 A and 2 B units}
     ce_44_ok         centroid::pair {p {2 1 1} ABBA BAAB ABBA BAAB}   ok
     ce_rows_max_ok   centroid::pair {n {0.42 0.5 1} AB BA AB BA AB BA AB BA -name ce_r8} ok
     ce_rows_above    centroid::pair {n {0.42 0.5 1} AB BA AB BA AB BA AB BA AB} {ROWS: 9 rows is above the maximum 8}

@@ -1,7 +1,8 @@
-# Bad input to mim_unit: each case just past its limit stops with an error
-# that names the argument and the limit, and writes no .mag; the value at each
-# limit draws the cell. Sides run from capm.1 (1 um) to capm.side_max (30 um).
-# All cases run in one Magic session.
+#---------------------------------------------------------------
+# test_mim_args.tcl --- mim_unit's argument limits and pins
+#---------------------------------------------------------------
+# A refused call names the argument and its limit and writes no .mag; a
+# call at the limit draws the cell.
 
 # id proc arguments expectation (ok, or a text the error must contain)
 set cases {
@@ -27,13 +28,22 @@ set cases {
 
 t::leaf_args mim_args $cases
 
-# The ports of a drawn plate: T (met4) is port 1, B (met3) port 2, as LVS
-# wants a MIM's top plate first.
-t::check "mim_args ports: T on metal4 first, B on metal3 second" {
+# Pins: HIZ on met4 as port 1 (LVS takes a MIM's top plate first), LOZ on
+# the met3 access strip as port 2
+t::check "mim_args pins: HIZ on metal4 first, LOZ on metal3 second" {
     set f [file join $t::root build test mim_args mim_ok mim_unit.mag]
     set fh [open $f]
     set text [read $fh]
     close $fh
-    t::expect_match {rlabel metal4 [-0-9 ]+ T\nport 1 } $text "mim_unit.mag"
-    t::expect_match {rlabel metal3 [-0-9 ]+ B\nport 2 } $text "mim_unit.mag"
+    t::expect_match {rlabel metal4 [-0-9 ]+ HIZ\nport 1 } $text "mim_unit.mag"
+    t::expect_match {rlabel metal3 [-0-9 ]+ LOZ\nport 2 } $text "mim_unit.mag"
+}
+
+# Access strip width, from IMAX and the met3 RMS limit
+t::check "mim_args access strip: 1.345 um of met3 left of the plate" {
+    lappend auto_path [file join $t::root lib]
+    package require rostercells
+    t::expect_equal [rostercells::mim::access_width] 1345 "width (nm)"
+    set g [rostercells::mim_unit_geometry 10 10]
+    t::expect_equal [dict get $g x0] -1345 "strip's left edge (nm)"
 }

@@ -1,26 +1,21 @@
 #!/usr/bin/env tclsh
-# passarray_wiring_split.tcl N R0 ?W?
-#
-# Splits the extracted source and drain wiring of passarray_N into its parts.
-# Reads the full resistor network that signoff's pex left in
-# build/signoff/library/cells/passarray_N/rc (flat.spice, and flat.res.ext
-# for the node positions), puts a linear resistor R0 (Ohm) in place of each
-# finger's channel, drives 1 V from S to D in ngspice (one operating point,
-# one thread), and sums I^2 R over each class of resistor:
-#   licon      the diffusion contacts (Magic's mvpdc, 585 Ohm a contact)
-#   diffusion  the resistor from each device terminal into its contacts
-#   bus        both ends inside the met2 source or drain bus
-#   strap      everything else: li, mcon, met1, via1, the met2 straps
-# A linear network: the parts add up to the whole, R = sum / I^2.
-# W is the finger width in um (default 10), for the bus rectangles.
-# Prints "name = number"; works in build/probe/passarray_N.
+#---------------------------------------------------------------
+# passarray_wiring_split.tcl --- pass array wiring resistance by part
+#---------------------------------------------------------------
+# Run after signoff's pex: tclsh tools/passarray_wiring_split.tcl N R0
+# Each channel of the extracted passarray_N (build/signoff/library/cells/
+# passarray_N/rc/flat.spice) becomes a linear resistor R0, so the I^2 R sums
+# of the classes add up to the whole: licon (Magic's mvpdc, 585 Ohm a cut,
+# the only values above 280 Ohm), diffusion (device terminal to its cuts),
+# metal (li, mcon, met1, via1, met2 straps, via2 and the met3 buses).
+# Magic's resistance netlist names no layer, so the buses are not split out.
+# ngspice runs one operating point, one thread, in build/probe/passarray_N.
 
-if {[llength $argv] < 2} {
-    puts stderr "usage: tclsh tools/passarray_wiring_split.tcl N R0 ?W?"
+if {[llength $argv] != 2} {
+    puts stderr "usage: tclsh tools/passarray_wiring_split.tcl N R0"
     exit 2
 }
-lassign $argv n r0 wum
-if {$wum eq ""} { set wum 10 }
+lassign $argv n r0
 set root [file normalize [file join [file dirname [info script]] ..]]
 set rc [file join $root build signoff library cells passarray_$n rc]
 set out [file join $root build probe passarray_$n]
@@ -34,53 +29,40 @@ proc slurp {path} {
     return $text
 }
 
-# Node positions, in Magic's internal unit (5 nm in this kit).
-set unit_nm 5
-foreach line [split [slurp [file join $rc flat.res.ext]] \n] {
-    if {[regexp {^rnode "([^"]+)" \S+ \S+ (-?\d+) (-?\d+)} $line -> node x y]} {
-        set pos($node) [list [expr {$x * $unit_nm}] [expr {$y * $unit_nm}]]
+# Source and drain: the two ports on met2 or met3, the source bus below the drain's
+set ports {}
+foreach line [split [slurp [file join $rc flat.ext]] \n] {
+    if {[regexp {^port "([^"]+)" \d+ -?\d+ (-?\d+) -?\d+ -?\d+ m[23]$} $line -> name y]} {
+        lappend ports [list $name $y]
     }
 }
+if {[llength $ports] != 2} { error "flat.ext holds [llength $ports] ports on met2 or met3, not the two buses" }
+lassign [lsort -integer -index 1 $ports] sport dport
+set s [lindex $sport 0]
+set d [lindex $dport 0]
 
-# The buses as passarray::build draws them (nm): 600 nm off the array,
-# 7145 nm wide; the drain bus starts 140 + 600 nm above the diffusion.
-set w [expr {round($wum * 1000)}]
-set busw 7145
-set sbus [list [expr {-600 - $busw}] -600]
-set dbus [list [expr {$w + 740}] [expr {$w + 740 + $busw}]]
-
-proc in_bus {node} {
-    global pos sbus dbus
-    if {![info exists pos($node)]} { return 0 }
-    set y [lindex $pos($node) 1]
-    set range [expr {[string match label4x* $node] ? $sbus : $dbus}]
-    return [expr {$y >= [lindex $range 0] && $y <= [lindex $range 1]}]
-}
-
-# label3x is D and label4x is S (the port order of flat.spice).
 set deck [list "passarray_$n wiring split, channel = $r0 Ohm"]
 set resistors {}
 set fingers 0
 foreach line [split [slurp [file join $rc flat.spice]] \n] {
-    if {[regexp {^X\S+ (label3x\S*) \S+ (label4x\S*) } $line -> d s]} {
-        lappend deck "Rch$fingers $d $s $r0"
+    set net "((?:$s|$d)(?:\\.\\S+)?)"
+    if {[regexp "^X\\S+ $net \\S+ $net " $line -> a b]} {
+        lappend deck "Rch$fingers $a $b $r0"
         incr fingers
-    } elseif {[regexp {^(R\S+) (label[34]x\S*) (label[34]x\S*) (\S+)$} $line -> name a b value]} {
+    } elseif {[regexp "^(R\\S+) $net $net (\\S+)\$" $line -> name a b value]} {
         lappend deck "$name $a $b $value"
         if {$value >= 280} {
             set class licon
         } elseif {[string match *.t* $a] || [string match *.t* $b]} {
             set class diffusion
-        } elseif {[in_bus $a] && [in_bus $b]} {
-            set class bus
         } else {
-            set class strap
+            set class metal
         }
         lappend resistors [list $a $b $value $class]
     }
 }
 if {$fingers != $n} { error "found $fingers devices in flat.spice, not $n" }
-lappend deck "VS label4x 0 1" "VD label3x 0 0"
+lappend deck "VS $s 0 1" "VD $d 0 0"
 lappend deck ".control" "set num_threads = 1" "op" "set filetype = ascii" \
     "write [file join $out op.raw]" ".endc" ".end"
 set f [open [file join $out split.sp] w]
@@ -114,7 +96,7 @@ foreach name $names value $values {
 }
 set current [expr {abs($i(vs))}]
 set total [expr {1.0 / $current}]
-foreach c {licon diffusion bus strap} { set p($c) 0.0 }
+foreach c {licon diffusion metal} { set p($c) 0.0 }
 foreach r $resistors {
     lassign $r a b value class
     set va [expr {[info exists v([string tolower $a])] ? $v([string tolower $a]) : 0.0}]
@@ -125,6 +107,6 @@ puts "fingers = $fingers"
 puts "r_total_ohm = [format %.6g $total]"
 puts "r_channel_over_n_ohm = [format %.6g [expr {$r0 / $n}]]"
 puts "r_wiring_ohm = [format %.6g [expr {$total - $r0 / $n}]]"
-foreach c {licon diffusion strap bus} {
+foreach c {licon diffusion metal} {
     puts "r_${c}_ohm = [format %.6g [expr {$p($c) / $current ** 2}]]"
 }

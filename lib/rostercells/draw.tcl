@@ -1,9 +1,15 @@
-# Drawing helpers shared by the leaf cells: argument checks (pure Tcl, so
-# tclsh can test them) and painting in nm on Magic's 5 nm internal grid.
+#---------------------------------------------------------------
+# draw.tcl --- argument checks, and painting in nm
+#---------------------------------------------------------------
+# The argument checks are plain Tcl, so that tclsh can test them.
 namespace eval rostercells {
-    # Folder that every cell is saved into.
+    # Folder of saved cells
     variable magdir build/mag
 }
+
+#---------------------------------------------------------------
+# Argument checks
+#---------------------------------------------------------------
 
 # length_nm CELL ARG VALUE MIN MAX: VALUE in um, checked to be a number on
 # the grid within MIN..MAX nm; returns it in nm. The error names the argument
@@ -50,7 +56,9 @@ proc rostercells::cell_name {cell name} {
     return $name
 }
 
-# ---- painting (Magic only) ----
+#---------------------------------------------------------------
+# Painting (Magic only)
+#---------------------------------------------------------------
 
 # begin NAME: a new empty edit cell NAME, never read from disk.
 proc rostercells::begin {name} {
@@ -86,20 +94,32 @@ proc rostercells::pin {name index layer x0 y0 x1 y1} {
     port make $index
 }
 
-# finish NAME: writes magdir/NAME.mag.
+# finish NAME: writes magdir/NAME.mag with its abutment box
 proc rostercells::finish {name} {
     variable magdir
+    variable saved_in
     file mkdir $magdir
     select clear
-    # `save PATH` renames the cell to PATH: save by bare name from the folder.
+    save_cell $name
+    set saved_in($name) [file normalize $magdir]
+
+    # The box is read back from the saved file. `property` leaves the
+    # cell's timestamp stale, and Magic would save it so with an error:
+    # the cell is stamped one second on first.
+    set g [rule grid]
+    property FIXED_BBOX [join [lmap v [needed_box $name] {expr {$v / $g}}]]
+    cellname timestamp $name [expr {[cellname timestamp $name] + 1}]
+    save_cell $name
+}
+
+# `save PATH` renames the cell to PATH: save by bare name from the folder.
+proc rostercells::save_cell {name} {
+    variable magdir
     set here [pwd]
     cd $magdir
     set failed [catch {save $name} msg]
     cd $here
     if {$failed} { error "rostercells: saving $name: $msg" }
-    # Where each cell was written, for tilers that read a cell's ports back.
-    variable saved_in
-    set saved_in($name) [file normalize $magdir]
 }
 
 # snap_down V: V rounded down to the grid.

@@ -1,28 +1,34 @@
-# mim_unit: one sky130_fd_pr__cap_mim_m3_1 plate, W (x) by L (y) um.
-# Bottom plate on met3, top plate on met4 over one via3 field (Magic's
-# mimcc), painted by hand. The met3 runs out to the left of the plate into a
-# strip that carries the B label; met4 over the plate carries T.
-#
-#   mim_unit W L ?NAME?      W, L in um; NAME defaults to mim_unit
-#
-# Sides run from capm.1 (1 um: the kit's minimum capm width, in Magic's
-# sky130A.tech and the KLayout deck sky130A_mr.drc) to capm.side_max (30 um:
-# the kit's Magic device generator, wmax and lmax in sky130A.tcl; no
-# periphery rule sets a maximum). The model (models_capacitors.spice) sets
-# no range of its own.
-#
-# Layers, from the plate edge (x = 0 is its left side):
-#   mimcap   the plate, 0..W by 0..L.
-#   mimcc    inset capm.4 - via3.4: Magic writes via3 cuts via3.4 inside
-#            it, so the cuts sit capm.4 inside the plate.
-#   met4     the mimcc field grown by met4.3 - via3.4, so met4 encloses
-#            each cut by met4.3.
-#   met3     the plate grown by capm.3, and met3.1 more on the left: the
-#            strip that B is labelled on.
+#---------------------------------------------------------------
+# mim_unit.tcl --- one cap_mim_m3_1 plate, drawn by hand
+#---------------------------------------------------------------
+# The bottom plate's access strip, left of the plate, is sized for the
+# plate as a Miller capacitor. Its current is C dV/dt, microamps in normal
+# operation (1.82 pF at 1 V/us is 1.8 uA). No node of the LDO is driven by
+# more than its load current, so IMAX (10 mA) bounds it. That current is
+# judged by the kit's met3 RMS limit, 14.9 mA/um at Tj 90 C (technology
+# LEF), with the library's margin of 2 for 125 C: 1.345 um.
 
-namespace eval rostercells {}
+namespace eval rostercells::mim {
+    variable i_plate_ma    10.0
+    variable j_met3_rms    14.9
+    variable margin        2.0
+}
 
-# Checks the arguments and returns the geometry as a dict, in nm.
+# Access strip width, nm, on the grid
+proc rostercells::mim::access_width {} {
+    variable i_plate_ma
+    variable j_met3_rms
+    variable margin
+    set g [rostercells::rule grid]
+    set nm [expr {1000.0 * $i_plate_ma * $margin / $j_met3_rms}]
+    return [expr {int(ceil($nm / $g)) * $g}]
+}
+
+# Arguments checked; geometry in nm
+#   mimcc    inset capm.4 - via3.4: Magic writes via3 cuts via3.4 inside it
+#   met4     the mimcc field grown by met4.3 - via3.4
+#   met3     the plate grown by capm.3, and on the left out to the access
+#            strip's width
 proc rostercells::mim_unit_geometry {args} {
     set cell mim_unit
     if {[llength $args] < 2 || [llength $args] > 3} {
@@ -35,8 +41,9 @@ proc rostercells::mim_unit_geometry {args} {
     set cc [expr {[rule capm.4] - [rule via3.4]}]
     set m4 [expr {$cc - ([rule met4.3] - [rule via3.4])}]
     set m3 [rule capm.3]
-    return [dict create name $name w $w l $l cc $cc m4 $m4 m3 $m3 \
-        x0 [expr {-$m3 - [rule met3.1]}] y0 [expr {-$m3}] \
+    set access [mim::access_width]
+    return [dict create name $name w $w l $l cc $cc m4 $m4 m3 $m3 access $access \
+        x0 [expr {-$access}] y0 [expr {-$m3}] \
         x1 [expr {$w + $m3}] y1 [expr {$l + $m3}]]
 }
 
@@ -45,17 +52,17 @@ proc rostercells::mim_unit {args} {
     dict with g {}
     begin $name
 
-    # Bottom plate and its strip, then the plate (mimcap replaces met3 on
-    # its plane), then met4, then the contact field last so that nothing
-    # painted later covers it.
+    # Bottom plate and access strip; mimcap replaces met3 on its plane; the
+    # contact field last, so that nothing painted later covers it
     rect met3 $x0 $y0 $x1 $y1
     rect mimcap 0 0 $w $l
     rect met4 $m4 $m4 [expr {$w - $m4}] [expr {$l - $m4}]
     rect mimcc $cc $cc [expr {$w - $cc}] [expr {$l - $cc}]
 
-    # Ports, top plate first (LVS takes a MIM's top plate first).
-    pin T 1 met4 $m4 $m4 [expr {$w - $m4}] [expr {$l - $m4}]
-    pin B 2 met3 $x0 $y0 0 $y1
+    # Ports. The bottom plate has the larger parasitic to the substrate, so
+    # it goes to the low-impedance node. LVS takes a MIM's top plate first.
+    pin HIZ 1 met4 $m4 $m4 [expr {$w - $m4}] [expr {$l - $m4}]
+    pin LOZ 2 met3 $x0 $y0 0 $y1
     finish $name
     return $name
 }

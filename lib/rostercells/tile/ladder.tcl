@@ -1,36 +1,16 @@
-# ladder::divider SEGMENTS TAPS ?W? ?L? ?NAME?
+#---------------------------------------------------------------
+# ladder.tcl --- serpentine res_xhigh_po divider with taps
+#---------------------------------------------------------------
+# xres_segment stops at L = 200 um, so a longer unit is k = ceil(L / 200 um)
+# segments of L / k in series, and L / k must fall on the 5 nm grid.
 #
-# A resistor ladder of SEGMENTS equal units of res_xhigh_po in series, with
-# taps at whole unit counts from the bottom, written as one cell.
-#   SEGMENTS  the number of units, 2 to 64
-#   TAPS      a list of unit counts from BOT, each strictly between 0 and
-#             SEGMENTS, no count twice, at least one
-#   W         um, a kit width (0.35 0.69 1.41 2.85 5.73); default 2.85
-#   L         um, the kit length l of one unit, 0.51 to 1000; default 420
-#   NAME      default ladder_SEGMENTS
-#
-# A unit is one xres_segment of W x L. xres_segment stops at L = 200 um, so a
-# longer unit is k = ceil(L / 200 um) segments of L / k in series (L / k on
-# the 5 nm grid, else an error). The defaults are the LDO's unit: 5 units of
-# W 2.85 um, L 420 um (3 segments of 140 um) are 1.5 MOhm, 2.0 uA at 3.0 V,
-# and 5,985 um2 of body, over the 1,820 um2 that the 12 mV (3 sigma) divider
-# budget needs (doc/xres_segment_res.md, doc/ladder_mismatch.md).
-#
-# Layout: the segments stand side by side at xres_segment_pitch, upright and
-# upside down in turn (serpentine): B of one joins A of the next by a met1
-# bridge above or below the pair, clear of the next segment's tap strip.
-# Column 0 and column last are one dummy segment each, of the same size, so
-# that every active segment has a like neighbour on both sides. A dummy's A
-# and B are tied to its own tap strip (SUB): it is a shorted resistor, and
-# LVS drops it, as nmos_unit's dummies are dropped; the schematic lists the
-# active segments only and stays the circuit.
-# Every segment's tap strip (SUB) has via1 over its lower head and one met2
-# strap joins them.
-#
-# Ports, in this order: TOP (B of the last segment), BOT (A of the first),
-# one Tk a tap, k its unit count from BOT, in rising k (T2: 2 units above
-# BOT), then SUB. TOP, BOT and the taps are on met1 at the array's top or
-# bottom edge; SUB on the met2 strap.
+# Segments stand side by side at the least pitch that keeps poly.9 from the
+# next one's tap, upright and upside down in turn, so that B of one meets A
+# of the next in a met1 bridge above or below the pair. One dummy segment
+# stands at each end, with A and B tied to its own tap strip (SUB): it is a
+# shorted resistor that LVS drops, and the schematic lists the active
+# segments only. The tap strips are joined by one met2 strap over via1 at
+# their lower heads.
 
 namespace eval rostercells::ladder {
     # The project's bounds, not kit rules. 64 units is finer than any divider
@@ -38,7 +18,9 @@ namespace eval rostercells::ladder {
     # at W 0.35 um.
     variable units_max 64
     variable l_max 1000000
-    # The LDO's unit (header).
+    # The LDO's unit: 5 of them in series are 1.5 MOhm, 2.0 uA at 3.0 V,
+    # with 5,985 um2 of body against the 1,820 um2 that the 12 mV (3 sigma)
+    # divider budget needs (doc/ladder_mismatch.md).
     variable w_default 2.85
     variable l_default 420
     # Bridge width, nm. The ladder carries about 2 uA; a 0.5 um met1 bridge
@@ -105,19 +87,19 @@ proc rostercells::ladder::divider {args} {
     set wum [expr {$w / 1000.0}]
     set lum [expr {$lseg / 1000.0}]
 
-    # The segment, drawn once under a name that says its size.
+    # Segment, drawn once under a name that says its size
     set seg xres_segment_w[rostercells::tag $w]_l[rostercells::tag $lseg]
     rostercells::xres_segment $wum $lum $seg
-    set sg [rostercells::xres_segment_geometry $wum $lum]
-    set lb [dict get $sg lb]
-    set y0 [dict get $sg y0]
-    set y1 [dict get $sg y1]
-    set pitch [rostercells::xres_segment_pitch $wum]
 
-    # The segment's tap strip met1 (port SUB), x from the segment's origin.
-    lassign [dict get $sg sub] sx0 sy0 sx1 sy1
+    # Heads, tap strip and pitch, as saved
+    set frame [rostercells::cell_frame $seg]
+    lassign [lrange [rostercells::port_rect $frame A] 2 end] ax0 y0 ax1 ay1
+    lassign [lrange [rostercells::port_rect $frame B] 2 end] bx0 by0 bx1 y1
+    lassign [lrange [rostercells::port_rect $frame SUB] 2 end] sx0 sy0 sx1 sy1
+    set pitch [expr {[edge $frame {xpolyres xpolycontact} max] + [rostercells::rule poly.9] \
+        - [edge $frame {mvpsubdiff mvpsubdiffcont} min]}]
 
-    # Bridges: met1.2 past the ends of the tap strips, above and below.
+    # Bridges: met1.2 past the ends of the tap strips, above and below
     set sp [rostercells::rule met1.2]
     set tb0 [expr {$sy1 + $sp}]
     set tb1 [expr {$tb0 + $bridge_w}]
@@ -126,57 +108,64 @@ proc rostercells::ladder::divider {args} {
 
     # Columns: 0 and ns + 1 are the dummies; 1 .. ns the active segments,
     # BOT at column 1. Odd columns stand upright (A below), even ones upside
-    # down (A above), so that B of column c meets A of column c + 1 above
-    # the pair when c is odd and below it when c is even.
+    # down (A above) over the same y span, so that B of column c meets A of
+    # column c + 1 above the pair when c is odd and below it when c is even.
     set ns [expr {$n * $k}]
+    set flip [expr {$y0 + $y1}]
     rostercells::begin $name
     for {set c 0} {$c <= $ns + 1} {incr c} {
         set x [expr {$c * $pitch}]
         if {$c % 2 == 1} {
             rostercells::place $seg {} $x 0
         } else {
-            # Upside down about its own middle: the same y span as upright.
-            rostercells::place $seg v $x $lb
+            rostercells::place $seg v $x $flip
         }
     }
 
-    # Bridges between active neighbours; tap labels go on theirs.
+    # Bridges between active neighbours; tap labels go on theirs
     set bridge [dict create]
     for {set c 1} {$c < $ns} {incr c} {
         set xa [expr {$c * $pitch}]
         set xb [expr {($c + 1) * $pitch}]
         if {$c % 2 == 1} {
-            set r [list $xa $tb0 [expr {$xb + $w}] $tb1]
-            rostercells::rect met1 $xa $y1 [expr {$xa + $w}] $tb1
-            rostercells::rect met1 $xb $y1 [expr {$xb + $w}] $tb1
+            set r [list [expr {$xa + $bx0}] $tb0 [expr {$xb + $ax1}] $tb1]
+            rostercells::rect met1 [expr {$xa + $bx0}] $y1 [expr {$xa + $bx1}] $tb1
+            rostercells::rect met1 [expr {$xb + $ax0}] $y1 [expr {$xb + $ax1}] $tb1
         } else {
-            set r [list $xa $bb0 [expr {$xb + $w}] $bb1]
-            rostercells::rect met1 $xa $bb0 [expr {$xa + $w}] $y0
-            rostercells::rect met1 $xb $bb0 [expr {$xb + $w}] $y0
+            set r [list [expr {$xa + $bx0}] $bb0 [expr {$xb + $ax1}] $bb1]
+            rostercells::rect met1 [expr {$xa + $bx0}] $bb0 [expr {$xa + $bx1}] $y0
+            rostercells::rect met1 [expr {$xb + $ax0}] $bb0 [expr {$xb + $ax1}] $y0
         }
         rostercells::rect met1 {*}$r
         dict set bridge $c $r
     }
 
-    # The ends: BOT is A of column 1 (below); TOP is B of column ns, above
-    # when ns is odd. Each is taken out to the bridges' edge.
+    # Ends: BOT is A of column 1 (below), TOP is B of column ns (above when
+    # ns is odd), each out to the bridges' edge
     set xbot $pitch
-    set rbot [list $xbot $bb0 [expr {$xbot + $w}] $bb1]
-    rostercells::rect met1 $xbot $bb0 [expr {$xbot + $w}] $y0
+    set rbot [list [expr {$xbot + $ax0}] $bb0 [expr {$xbot + $ax1}] $bb1]
+    rostercells::rect met1 [expr {$xbot + $ax0}] $bb0 [expr {$xbot + $ax1}] $y0
     set xtop [expr {$ns * $pitch}]
     if {$ns % 2 == 1} {
-        set rtop [list $xtop $tb0 [expr {$xtop + $w}] $tb1]
-        rostercells::rect met1 $xtop $y1 [expr {$xtop + $w}] $tb1
+        set rtop [list [expr {$xtop + $bx0}] $tb0 [expr {$xtop + $bx1}] $tb1]
+        rostercells::rect met1 [expr {$xtop + $bx0}] $y1 [expr {$xtop + $bx1}] $tb1
     } else {
-        set rtop [list $xtop $bb0 [expr {$xtop + $w}] $bb1]
-        rostercells::rect met1 $xtop $bb0 [expr {$xtop + $w}] $y0
+        set rtop [list [expr {$xtop + $bx0}] $bb0 [expr {$xtop + $bx1}] $bb1]
+        rostercells::rect met1 [expr {$xtop + $bx0}] $bb0 [expr {$xtop + $bx1}] $y0
     }
 
-    # Dummies: both heads to their own tap strip.
+    # Dummies: both heads to their own tap strip
     foreach c [list 0 [expr {$ns + 1}]] {
         set x [expr {$c * $pitch}]
-        rostercells::rect met1 [expr {$x + $sx0}] $sy0 $x 0
-        rostercells::rect met1 [expr {$x + $sx0}] $lb $x $sy1
+        if {$c % 2 == 1} {
+            set low $ay1
+            set high $by0
+        } else {
+            set low [expr {$flip - $by0}]
+            set high [expr {$flip - $ay1}]
+        }
+        rostercells::rect met1 [expr {$x + $sx0}] $sy0 [expr {$x + min($ax0, $bx0)}] $low
+        rostercells::rect met1 [expr {$x + $sx0}] $high [expr {$x + min($ax0, $bx0)}] $sy1
     }
 
     # SUB: via1 on every tap strip over the lower head, one met2 strap. The
@@ -184,7 +173,7 @@ proc rostercells::ladder::divider {args} {
     # and 85 nm on two adjacent sides; the strip is only 15 nm wider than a
     # via) and the end strips by 100 nm.
     set vy0 [expr {$y0 + 300}]
-    set vy1 -300
+    set vy1 [expr {$ay1 - 300}]
     set in 60
     for {set c 0} {$c <= $ns + 1} {incr c} {
         set x [expr {$c * $pitch}]
@@ -194,7 +183,7 @@ proc rostercells::ladder::divider {args} {
     set subx1 [expr {($ns + 1) * $pitch + $sx1 + 100}]
     rostercells::rect met2 $subx0 $vy0 $subx1 $vy1
 
-    # Ports.
+    # Ports
     rostercells::pin TOP 1 met1 {*}$rtop
     rostercells::pin BOT 2 met1 {*}$rbot
     set i 3
@@ -205,4 +194,17 @@ proc rostercells::ladder::divider {args} {
     rostercells::pin SUB $i met2 $subx0 $vy0 $subx1 $vy1
     rostercells::finish $name
     return $name
+}
+
+# Outermost x of TYPES in a frame's own paint: min of x0 or max of x1
+proc rostercells::ladder::edge {frame types which} {
+    set xs {}
+    foreach type $types {
+        if {![dict exists $frame paint $type]} continue
+        foreach r [dict get $frame paint $type] {
+            lappend xs [lindex $r [expr {$which eq "min" ? 0 : 2}]]
+        }
+    }
+    if {![llength $xs]} { error "ladder::divider: [dict get $frame path] holds no $types" }
+    return [tcl::mathfunc::$which {*}$xs]
 }

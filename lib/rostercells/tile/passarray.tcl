@@ -1,20 +1,24 @@
 #---------------------------------------------------------------
-# passarray.tcl --- pass-device array with buses and guard rings
+# passarray.tcl --- pass array on shared diffusion, with rings
 #---------------------------------------------------------------
 # Metal is sized for IMAX by the kit's DC average limits at Tj 90 C from its
 # technology LEF, with a margin of 2 for 125 C. The n-tap ring sits on the
 # body B, not on VIN, because the body is biased apart.
+#
+# Drain strips end the row because the body bias forward-biases the source
+# junction: every source strip is then shared by two fingers.
 
 namespace eval rostercells::passarray {
     variable margin        2.0
     variable j_met2_ma_um  2.8
+    variable j_met3_ma_um  6.8
+    variable i_mcon_ma     0.36
     variable i_via1_ma     0.29
+    variable i_via2_ma     0.48
 }
 
+# Arguments, checked before anything is drawn
 proc rostercells::passarray::parse {args} {
-    variable margin
-    variable i_via1_ma
-    variable j_met2_ma_um
     set cell passarray::build
     set imax 10
     if {[llength $args] >= 2 && [lindex $args end-1] eq "-imax"} {
@@ -22,112 +26,215 @@ proc rostercells::passarray::parse {args} {
         set args [lrange $args 0 end-2]
     }
     if {[llength $args] < 2 || [llength $args] > 3} {
-        error "$cell: usage: passarray::build N W ?NAME? ?-imax MA?, N fingers of W um at L 0.5 um,\
+        error "$cell: usage: passarray::build N W ?NAME? ?-imax MA?, N fingers (even) of W um at L 0.5 um,\
             NAME default passarray_N, MA default 10, ports D G S B VSS (N or W missing, or extra arguments)"
     }
     lassign $args na wa
-    set n [rostercells::count $cell N $na 1 256]
+    set n [rostercells::count $cell N $na 2 256]
+    if {$n % 2} {
+        error "$cell: N = $n is odd: fingers pair on shared diffusion, so N must be even (2 to 256)"
+    }
     set w [rostercells::length_nm $cell W $wa [rostercells::rule difftap.2] [rostercells::rule own.w_max]]
     set name [rostercells::cell_name $cell [expr {[llength $args] == 3 ? [lindex $args 2] : "passarray_$n"}]]
     if {![string is double -strict $imax] || $imax <= 0 || $imax > 100} {
         error "$cell: -imax = '$imax' is not a current above 0 and at most 100 mA"
     }
+    return [dict create n $n w $w wa $wa name $name imax $imax]
+}
 
-    # Strap current: IMAX / N where it leaves its finger
-    set strap [strap_width]
-    set per [expr {double($imax) / $n}]
+# Finger of width W nm, drawn once a session
+# A finger already used by an array is not redrawn: Magic would leave that
+# array with a stale timestamp. Returns 1 when it was drawn now.
+proc rostercells::passarray::finger {name w} {
+    set path [file join $rostercells::magdir $name.mag]
+    if {[lsearch -exact [cellname list allcells] $name] >= 0 && [file exists $path]} {
+        return 0
+    }
+    rostercells::pass_finger [expr {$w / 1000.0}] $name
+    return 1
+}
+
+# Cuts within a box, counted as merged y intervals of their rectangles
+proc rostercells::passarray::cuts {rects x0 y0 x1 y1} {
+    set spans {}
+    foreach r $rects {
+        lassign $r a b c d
+        if {$a >= $x0 && $c <= $x1 && $b >= $y0 && $d <= $y1} { lappend spans [list $b $d] }
+    }
+    set count 0
+    set top {}
+    foreach s [lsort -integer -index 0 $spans] {
+        lassign $s b d
+        if {$top eq "" || $b > $top} {
+            incr count
+            set top $d
+        } else {
+            set top [expr {max($top, $d)}]
+        }
+    }
+    return $count
+}
+
+# Layout of the core, in nm, from the finger's frame
+#   pitch    column pitch, source centre to drain centre of one finger
+#   cols     N + 1 column centres, drain first and last
+#   strap    met2 strap width on each column
+#   sband    met3 source bus {y0 y1}, dband the drain bus
+#   svia     via2 centres on a source column, dvia on a drain column
+#   strip    half the width of the finger's met1 strip
+proc rostercells::passarray::plan {p frame} {
+    set n [dict get $p n]
+    lassign [rostercells::port_rect $frame S] - - sx0 sy0 sx1 sy1
+    lassign [rostercells::port_rect $frame D] - - dx0 - dx1 -
+    lassign [rostercells::port_rect $frame G] - - - gy0 - -
+    lassign [rostercells::port_rect $frame B] - - - - - by1
+    set scx [expr {($sx0 + $sx1) / 2}]
+    set dcx [expr {($dx0 + $dx1) / 2}]
+    set pitch [expr {$dcx - $scx}]
+    set cols {}
+    for {set k 0} {$k <= $n} {incr k} { lappend cols [expr {$scx + $k * $pitch}] }
+    set strap [rostercells::snap_down [expr {($pitch - [rostercells::rule met2.2]) / 2}]]
+    set strap [expr {2 * $strap}]
+
+    # Buses: source below the middle of the strips, drain above
+    set mid [rostercells::snap_down [expr {($sy0 + $sy1) / 2}]]
+    set gap [rostercells::rule met3.3d]
+    set sband [list $gy0 [expr {$mid - $gap / 2}]]
+    set dband [list [expr {$mid + $gap / 2}] $by1]
+
+    # via2 boxes keep via2.4a less via2.4 inside the strap and the bus
+    set size $rostercells::wire::via2_size
+    set in [expr {[rostercells::rule via2.4a] - [rostercells::rule via2.4]}]
+    set space [expr {[rostercells::rule via2.2] - 2 * [rostercells::rule via2.4]}]
+    foreach v {svia dvia} band [list $sband $dband] {
+        set from [expr {max($sy0, [lindex $band 0]) + $in}]
+        set to [expr {min($sy1, [lindex $band 1]) - $in}]
+        set $v {}
+        if {$to - $from < $size} continue
+        foreach y [rostercells::contacts $from $to $size $space] {
+            lappend $v [expr {$y + $size / 2}]
+        }
+    }
+
+    # via1 on the met1 strip, 30 nm in from its ends
+    set v1 $rostercells::wire::via1_size
+    set nvia1 [expr {($sy1 - $sy0 - 60 - $v1) / $rostercells::wire::via1_pitch + 1}]
+
+    set nmcon 0
+    if {[dict exists $frame paint viali]} {
+        set nmcon [cuts [dict get $frame paint viali] $sx0 $sy0 $sx1 $sy1]
+    }
+    return [dict create scx $scx dcx $dcx pitch $pitch cols $cols strap $strap \
+        sy0 $sy0 sy1 $sy1 sband $sband dband $dband svia $svia dvia $dvia \
+        nvia1 $nvia1 nmcon $nmcon strip [expr {($sx1 - $sx0) / 2}]]
+}
+
+# Every cut, strap and bus against IMAX, else an error
+# A source column and an inner drain column carry two fingers' current. A
+# strap carries what its column collects outside its via2, the contacts being
+# spread evenly over the strip.
+proc rostercells::passarray::size {p plan} {
+    variable margin
+    variable j_met2_ma_um
+    variable j_met3_ma_um
+    variable i_mcon_ma
+    variable i_via1_ma
+    variable i_via2_ma
+    set cell passarray::build
+    dict with p {}
+    dict with plan {}
+    set column [expr {2.0 * $imax / $n}]
+    set over "$imax mA needs over N = $n fingers"
+
+    # Cuts a column
+    foreach {what count each} [list mcon $nmcon $i_mcon_ma via1 $nvia1 $i_via1_ma \
+            via2 [expr {min([llength $svia], [llength $dvia])}] $i_via2_ma] {
+        set needed [expr {int(ceil($margin * $column / $each - 1e-9))}]
+        if {$count < $needed} {
+            error "$cell: W = $wa um holds $count $what a column, fewer than the $needed that $over"
+        }
+    }
+
+    # Straps
+    set half2 [expr {$rostercells::wire::via2_size / 2}]
+    set run [expr {max($sy1 - ([lindex $svia end] + $half2), ([lindex $dvia 0] - $half2) - $sy0)}]
+    set per [expr {$column * $run / double($sy1 - $sy0)}]
     set cap [expr {$strap / 1000.0 * $j_met2_ma_um / $margin}]
     if {$per > $cap + 1e-9} {
         error "$cell: N = $n fingers at $imax mA puts [format %.3f $per] mA on a [format %g [expr {$strap / 1000.0}]] um strap, above the [format %.3f $cap] mA that met2 takes with a margin of [format %g $margin]"
     }
 
-    # Vias a strap: one column, 30 nm in from the strip's ends
-    set size $rostercells::wire::via1_size
-    set nv [expr {($w - 60 - $size) / $rostercells::wire::via1_pitch + 1}]
-    set needed [expr {int(ceil($margin * $per / $i_via1_ma))}]
-    if {$nv < $needed} {
-        error "$cell: W = $wa um holds $nv via1 a strap, fewer than the $needed that $imax mA needs over N = $n fingers"
+    # Buses, up to the 5 nm grid
+    set g [rostercells::rule grid]
+    set need [expr {int(ceil($margin * $imax / $j_met3_ma_um * 1000.0 / $g - 1e-9)) * $g}]
+    foreach band [list $sband $dband] {
+        set h [expr {[lindex $band 1] - [lindex $band 0]}]
+        if {$h < $need} {
+            error "$cell: W = $wa um leaves a [format %g [expr {$h / 1000.0}]] um met3 bus, narrower than the [format %g [expr {$need / 1000.0}]] um that $imax mA needs with a margin of [format %g $margin]"
+        }
     }
-    return [dict create n $n w $w name $name imax $imax]
-}
-
-# The two met2 straps of a finger share its pitch evenly, met2.2 apart
-proc rostercells::passarray::strap_width {} {
-    set pitch [rostercells::pass_finger_pitch 1]
-    return [rostercells::snap_down [expr {($pitch - 2 * [rostercells::rule met2.2]) / 2}]]
 }
 
 proc rostercells::passarray::build {args} {
-    variable margin
-    variable j_met2_ma_um
     set p [parse {*}$args]
     dict with p {}
-    set wum [expr {$w / 1000.0}]
 
-    # Finger, named by its width
+    # Finger, read back from its .mag
     set finger pass_finger_w[rostercells::tag $w]
-    rostercells::pass_finger $wum $finger
-    set g [rostercells::pass_finger_geometry $wum]
-    set pitch [dict get $g pitch]
-    set sd [dict get $g sd]
-    set l [dict get $g l]
-    set cut [rostercells::rule licon.1]
-    set m1side [expr {(290 - $cut) / 2}]
-    set sx0 [expr {[rostercells::rule licon.5a] - $m1side}]
-    set dx0 [expr {$sd + $l + [rostercells::rule licon.11] - $m1side}]
-    set stripw 290
+    set fresh [finger $finger $w]
+    set frame [rostercells::cell_frame $finger]
+    set plan [plan $p $frame]
+    if {[catch {size $p $plan} msg]} {
+        if {$fresh} { file delete [dict get $frame path] }
+        error $msg
+    }
+    dict with plan {}
+    lassign [dict get $frame drawn] fx0 - fx1 -
+    lassign [rostercells::port_rect $frame G] - - - gy0 gx1 gy1
+    lassign [rostercells::port_rect $frame B] - - - by0 - by1
 
-    # Bus width: 2 x IMAX / 2.8 mA/um, up to 5 nm (7.145 um at 10 mA)
-    set busw [expr {int(ceil($margin * $imax / $j_met2_ma_um * 1000.0 / 5.0)) * 5}]
-
-    # Strap pair centred between the source and drain strips
-    set strapw [strap_width]
-    set gap2 [rostercells::rule met2.2]
-    set sa [expr {[rostercells::snap_down [expr {($sx0 + $dx0 + $stripw) / 2 - $strapw - $gap2 / 2}]]}]
-    set da [expr {$sa + $strapw + $gap2}]
-
+    # Fingers, drain first: even ones mirrored so that neighbours share a strip
     set core ${name}_core
     rostercells::begin $core
     for {set i 0} {$i < $n} {incr i} {
-        rostercells::place $finger {} [expr {$i * $pitch}] 0
+        set c [lindex $cols $i]
+        if {$i % 2 == 0} {
+            rostercells::place $finger h [expr {$c + $dcx}] 0
+        } else {
+            rostercells::place $finger {} [expr {$c - $scx}] 0
+        }
     }
-    set sbus1 [expr {-600}]
-    set sbus0 [expr {$sbus1 - $busw}]
-    set dbus0 [expr {$w + 140 + 600}]
-    set dbus1 [expr {$dbus0 + $busw}]
-    for {set i 0} {$i < $n} {incr i} {
-        set xs [expr {$i * $pitch + $sx0}]
-        set xd [expr {$i * $pitch + $dx0}]
-        set xi [expr {$i * $pitch}]
+    set first [expr {[lindex $cols 0] + $dcx}]
+    set last [expr {[lindex $cols end-1] - $scx}]
 
-        # Source vias and strap down to the bus
-        rostercells::wire::via1_grid $xs 30 [expr {$xs + $stripw}] [expr {$w - 30}]
-        rostercells::rect met2 [expr {$xi + $sa}] $sbus1 [expr {$xi + $sa + $strapw}] $w
-
-        # Drain vias and strap up to the bus
-        rostercells::wire::via1_grid $xd 30 [expr {$xd + $stripw}] [expr {$w - 30}]
-        rostercells::rect met2 [expr {$xi + $da}] 0 [expr {$xi + $da + $strapw}] $dbus1
+    # Column straps: via1 along the strip, via2 onto its own bus
+    set hs [expr {$strap / 2}]
+    for {set k 0} {$k <= $n} {incr k} {
+        set c [lindex $cols $k]
+        rostercells::wire::via1_grid [expr {$c - $strip}] [expr {$sy0 + 30}] [expr {$c + $strip}] [expr {$sy1 - 30}]
+        rostercells::rect met2 [expr {$c - $hs}] $sy0 [expr {$c + $hs}] $sy1
+        set vias [expr {$k % 2 ? "svia" : "dvia"}]
+        foreach y [set $vias] {
+            rostercells::wire::via2_at $c $y
+        }
     }
 
-    # Source bus (VIN) and drain bus (VOUT), met2
-    set bx0 $sa
-    set bx1 [expr {($n - 1) * $pitch + $da + $strapw}]
-    rostercells::rect met2 $bx0 $sbus0 $bx1 $sbus1
-    rostercells::rect met2 $bx0 $dbus0 $bx1 $dbus1
+    # Buses over the fingers
+    set x0 [expr {[lindex $cols 0] - $hs}]
+    set x1 [expr {[lindex $cols end] + $hs}]
+    rostercells::rect met3 $x0 [lindex $sband 0] $x1 [lindex $sband 1]
+    rostercells::rect met3 $x0 [lindex $dband 0] $x1 [lindex $dband 1]
 
-    # Ports: buses, abutted gate and body strips
-    set x0 [dict get $g x0]
-    set x1 [expr {($n - 1) * $pitch + [dict get $g x1]}]
-    set pcy1 [expr {-max([rostercells::rule licon.14], [rostercells::rule licon.9])}]
-    set gy0 [expr {$pcy1 - $cut - [rostercells::rule met1.4]}]
-    set gy1 [expr {$pcy1 + [rostercells::rule met1.4]}]
-    set cy0 [expr {$w + [rostercells::rule difftap.3] + [rostercells::rule licon.7]}]
-    set by0 [expr {$cy0 - [rostercells::rule met1.4]}]
-    set by1 [expr {$cy0 + $cut + [rostercells::rule met1.4]}]
-    rostercells::pin D 1 met2 $bx0 $dbus0 $bx1 $dbus1
-    rostercells::pin G 2 met1 $x0 $gy0 $x1 $gy1
-    rostercells::pin S 3 met2 $bx0 $sbus0 $bx1 $sbus1
-    rostercells::pin B 4 met1 $x0 $by0 $x1 $by1
+    # Body strip out to the core's edges, for the ring's straps
+    set left [expr {$first - $fx1}]
+    set right [expr {$last + $fx1}]
+    rostercells::rect met1 $left $by0 $right $by1
+
+    # Ports
+    rostercells::pin D 1 met3 $x0 [lindex $dband 0] $x1 [lindex $dband 1]
+    rostercells::pin G 2 met1 [expr {$first - $gx1}] $gy0 [expr {$last + $gx1}] $gy1
+    rostercells::pin S 3 met3 $x0 [lindex $sband 0] $x1 [lindex $sband 1]
+    rostercells::pin B 4 met1 $left $by0 $right $by1
     rostercells::finish $core
 
     # n ring strapped to B, p ring on VSS

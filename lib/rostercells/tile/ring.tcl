@@ -81,20 +81,14 @@ proc rostercells::ring::around {args} {
     }
     set p [parse [known_cells] {*}$args]
     dict with p {}
-    set g [rostercells::rule grid]
     set t [rostercells::guard_width]
 
-    # Guarded cell's ports, read before anything is drawn
-    set source [mag_path $target]
-    set ports [ports $source]
-    set own [lsearch -all -inline -index 0 -exact $ports $net]
-
-    # Guarded cell's box
-    load $target
-    snap internal
-    select top cell
-    lassign [box values] bx0 by0 bx1 by1
-    foreach v {bx0 by0 bx1 by1} { set $v [expr {[set $v] * $g}] }
+    # Guarded cell's drawn box and ports, read before anything is drawn
+    set frame [rostercells::cell_frame $target]
+    set source [dict get $frame path]
+    set ports [dict get $frame ports]
+    set own [expr {[dict exists $ports $net] ? [dict get $ports $net] : {}}]
+    lassign [dict get $frame drawn] bx0 by0 bx1 by1
 
     # Inside of the ring: whole units a side, centred on the cell
     set nx [expr {int(ceil(double($bx1 - $bx0 + 2 * $spacing) / $unit))}]
@@ -158,14 +152,16 @@ proc rostercells::ring::around {args} {
 
     # Guarded cell's ports again
     set last 0
-    foreach pt $ports {
-        lassign $pt text index layer x0 y0 x1 y1
-        rostercells::pin $text $index $layer $x0 $y0 $x1 $y1
-        set last [expr {max($last, $index)}]
+    dict for {text labels} $ports {
+        foreach l $labels {
+            lassign $l index layer x0 y0 x1 y1
+            rostercells::pin $text $index $layer $x0 $y0 $x1 $y1
+            set last [expr {max($last, $index)}]
+        }
     }
 
     # Ring's net on two opposite corners
-    set index [expr {[llength $own] ? [lindex $own 0 1] : $last + 1}]
+    set index [expr {[llength $own] ? [lindex $own 0 0] : $last + 1}]
     rostercells::pin $net $index met1 [expr {$ix0 - $t}] [expr {$iy0 - $t}] $ix0 $iy0
     rostercells::pin $net $index met1 $ix1 $iy1 [expr {$ix1 + $t}] [expr {$iy1 + $t}]
     rostercells::finish $name
@@ -173,15 +169,16 @@ proc rostercells::ring::around {args} {
 }
 
 # straps LABELS OBSTACLES INNER: met1 rectangles {x0 y0 x1 y1} (nm) running
-# from both ends of each met1 label of LABELS, along its length, to the
-# ring's inner edge INNER. Only the straps that clear OBSTACLES are returned.
+# from both ends of each met1 label {index layer x0 y0 x1 y1} of LABELS,
+# along its length, to the ring's inner edge INNER. Only the straps that
+# clear OBSTACLES are returned.
 proc rostercells::ring::straps {labels obstacles inner} {
     lassign $inner ix0 iy0 ix1 iy1
     set space [rostercells::rule met1.2]
     set width [rostercells::rule met1.1]
     set out {}
     foreach pt $labels {
-        lassign $pt text index layer lx0 ly0 lx1 ly1
+        lassign $pt index layer lx0 ly0 lx1 ly1
         if {$layer ne "metal1"} continue
         set tries {}
         if {$lx1 - $lx0 >= $ly1 - $ly0 && $ly1 - $ly0 >= $width} {
@@ -215,29 +212,4 @@ proc rostercells::ring::clear {strap label obstacles space} {
         return 0
     }
     return 1
-}
-
-# mag_path CELL: the saved .mag of CELL, where this session wrote it, else
-# the first of magdir and Magic's search path that holds it
-proc rostercells::ring::mag_path {cell} {
-    set dirs {}
-    if {[info exists rostercells::saved_in($cell)]} { lappend dirs $rostercells::saved_in($cell) }
-    lappend dirs $rostercells::magdir {*}[path search]
-    foreach d $dirs {
-        if {[file readable [file join $d $cell.mag]]} {
-            return [file join $d $cell.mag]
-        }
-    }
-    error "ring::around: no saved .mag of $cell to read its ports from"
-}
-
-# ports PATH: {text index layer x0 y0 x1 y1} (nm) of each port label
-proc rostercells::ring::ports {path} {
-    set m [rostercells::mag::read $path]
-    set out {}
-    foreach l [dict get $m labels] {
-        if {[dict get $l port] eq ""} continue
-        lappend out [list [dict get $l text] [dict get $l port] [dict get $l layer] {*}[dict get $l rect]]
-    }
-    return $out
 }

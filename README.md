@@ -40,19 +40,26 @@ signoff/pending, the list of what is not built or not met yet.
 ## Layout of the repository
 
     lib/rostercells/   the library (Tcl package rostercells): rules.tcl, draw.tcl,
-                       wire.tcl, mag.tcl (a strict .mag reader), leaf/, tile/,
-                       check/ (ring.tcl, the ring-continuity check; wires.tcl)
-    layout/            Magic Tcl scripts that build cells from the library
-    cells/             hand-written SPICE schematics, one a cell
+                       wire.tcl, mag.tcl (a strict .mag reader), frame.tcl (a
+                       saved cell's abutment box and ports), leaf/, tile/,
+                       check/ (ring.tcl, the ring check; wires.tcl)
+    layout/            Magic Tcl scripts that build cells from the library;
+                       pairs.tcl places every kind beside every kind
+    cells/             SPICE schematics, one a cell: hand-written, except
+                       pair_* (layout/pairs.tcl) and the pass cells
+                       (cells/pass_schematics.tcl), which say so
     benches/           ngspice decks that signoff runs
     signoff/           configurations, the locked limits and the pending list
     tests/             tclsh tests (tests/run.tcl)
     doc/               design review table, CI time, reports
     tools/relock.sh    copies the locked files in: make relock LOCK=<shared lock folder>
-    tools/bench_passarray_draw.tcl   drawing time of the pass-array tiler against
-                                     the kit's generator (a benchmark, run by hand)
+    tools/bench_passarray_draw.tcl   drawing time, area and junction of the pass
+                                     array against the kit's generator (a
+                                     benchmark, run by hand)
     tools/passarray_wiring_split.tcl splits a pass array's extracted wiring
                                      resistance into its parts (a probe, run by hand)
+    tools/ring_strap_probe.tcl       ring-to-port metal join with every tap
+                                     erased (a probe, run by hand)
 
 ## Using a leaf cell
 
@@ -72,5 +79,11 @@ Tilers place leaf cells and draw their own wiring:
     rostercells::centroid::pair n {4 4 2}                 ;# AB over BA
     rostercells::ladder::divider 5 2 2.85 420             ;# 5 units, tap at 2
 
+Every cell is saved with an abutment box (Magic's FIXED_BBOX property);
+`rostercells::cell_frame CELL` returns it with the cell's ports, and cells
+placed box to box are clean in DRC. mim_unit's ports are HIZ (top plate, to
+the high-impedance node) and LOZ (bottom plate).
+
 A bad argument stops the call with an error naming the argument and its
-limit, before anything is drawn or written.
+limit, and no .mag is left written. The pass array checks its current
+limits after drawing its finger, and deletes the finger when it refuses.

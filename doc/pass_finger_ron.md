@@ -9,7 +9,7 @@ Two copies of the finger sit in the deck, each with its own drain source.
 - ron_ohm: body at the source.
 - ron_fbb_ohm: body 0.3 V below the source (0.3 V forward body bias, as in the paper).
 
-## Figures at tt 27 C
+## 1. Figures at tt 27 C
 
 | figure | simulated | hand | simulated / hand |
 |---|---|---|---|
@@ -19,7 +19,7 @@ Two copies of the finger sit in the deck, each with its own drain source.
 Simulated: run A (below), corner tt_27, extracted netlist.
 Hand: this page, from the model card at tt 27 C.
 
-## Hand calculation, tt 27 C
+## 2. Hand calculation, tt 27 C
 
 The card: phv_model.21 in $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice.
 Its bin: L 0.5 to 0.6 um, W 7 to 15 um; BSIM4 (level 54), mobmod 0, rdsmod 0, tnom 30 C.
@@ -79,7 +79,7 @@ The same hand chain at the other tt temperatures (simulated / hand):
 - -40 C: 554.2 Ohm hand, 560.46 Ohm simulated, 1.011.
 - 125 C: 856.1 Ohm hand, 861.93 Ohm simulated, 1.007.
 
-## Forward body bias
+## 3. Forward body bias
 
 The source-to-n-well junction is forward biased by 0.3 V.
 The depletion charge under the channel shrinks, so the gate needs less voltage to invert it: |Vth| falls.
@@ -101,9 +101,10 @@ The gain is small, 4.3% to 4.7% over the 15 corners, for two reasons:
 The cost is junction current.
 At tt 125 C, 0.3 V forward, the body draws 1.9 nA (probe P3, ad = as = 2.65 um2 as extracted).
 The drain-body part, 0.50 nA, is in the bench's drain current: 8e-6 of the 60.7 uA channel current.
-The schematic (no junction area) and the extracted netlist differ by at most 0.01 Ohm.
+The schematic now states the drawn junction geometry (as = ad = 2.65 um2, ps = pd = 20.53 um, typed out by cells/pass_schematics.tcl), as the extraction does.
+On the schematic the bench gives 688.19 and 657.24 Ohm at tt 27 C (run S2 of doc/passarray_ron.md, 2026-12-24 07:03:48 UTC).
 
-## All 15 corners
+## 4. All 15 corners
 
 From run A, extracted netlist (build/signoff/library/spec/values.csv).
 
@@ -137,7 +138,7 @@ The kit moves this pfet at a corner only through vth0 and the poly and active CD
 The mobility and oxide corner lines (mulu0, deltox) are commented out in the kit's subcircuit, so u0 and toxe do not move.
 In this kit the sf file raises this pfet's |Vth|: at sf the pfet is slow (719.58 Ohm at 27 C, tt 688.19 Ohm).
 
-## Bounds
+## 5. Bounds
 
 Both rows in signoff/library.toml, at every corner, on the extracted netlist.
 Each bound is the 15-corner extreme of run A widened by 10%, rounded outward to 5 Ohm.
@@ -152,7 +153,7 @@ Why 10%:
 - Model and simulator releases move a figure like this by a few percent.
 - A factor of 2 still fails both ways: a lost half finger, a doubled L, a gate not fully on, two fingers in parallel.
 
-## Runs
+## 6. Runs
 
 Run A, the corner table and the simulated tt 27 C figures:
 `signoff run signoff/library.toml --only spec`, 2026-12-24 04:34:53 UTC, signoff 1.6c, ngspice-45, all 15 corners.
@@ -160,6 +161,8 @@ Two earlier runs the same day (04:30, 04:34:00 UTC) gave the same values; they d
 Inputs: benches/pass_finger_ron.sp sha256 f395c0fe..., build/mag/pass_finger.mag sha256 0add7a0d....
 Both rows met at 15 of 15 corners.
 The spec group itself fails on one item: the pending row library:spec:* no longer fails, so it must be removed from signoff/pending.
+Run B of doc/passarray_ron.md (`signoff run signoff/library.toml --only drc,lvs,pex,spec -v`, 2026-12-24 07:02:48 UTC) gave the same 30 values, after the body tap's cuts were moved between the finger's strip centres (two cuts for three) and the schematic gained its junction geometry.
+drc, lvs and pex passed for pass_finger and pass_finger_w0p42 in that run.
 
 Other signoff runs, same date:
 - `signoff sim signoff/library.toml pass_finger_ron --corner tt_27`, and the same with `--schematic`: 688.19 and 657.24 Ohm both.
@@ -176,7 +179,7 @@ The hand calculation is arithmetic on the card's numbers, done with python3 as a
 
 ngspice runs: 32 by signoff sim, 45 by three signoff runs, 3 probes; one operating point each.
 
-## Not run
+## 7. Not run
 
 - Mismatch: the rows have no samples.
 - Resistance extraction of the cell: the met1 strips and contacts are not in the figures.

@@ -1,221 +1,301 @@
-# passarray: on-resistance
+# passarray: pass array on shared diffusion
 
-Revision, 2026-12-24, after run A below.
-Run A found that the 290 nm met2 straps could not carry 10 mA at 4 or 16 fingers.
-passarray::build now shares the pitch evenly between the two straps of a finger (525 nm each) and refuses an array whose straps or vias cannot carry its current (-imax, default 10 mA): at 10 mA that is N >= 14.
-The library sizes are now 16, 32 and 64 fingers; passarray_4 is gone.
-The sections after this one are run A's, with 290 nm straps and the sizes 4, 16 and 64; they stand as the record of the comparison.
-The figures of the current rows:
+The pass array is N pass_finger cells (sky130_fd_pr__pfet_g5v0d10v5, W = 10 um
+in the library, L = 0.5 um) in one row, every other finger mirrored, so that
+neighbours share a source or a drain strip. It sits in an n-tap ring on the
+body B and a p-tap ring on VSS, both drawn by ring::around. The library sizes
+are passarray_16, passarray_32 and passarray_64, from
+`passarray::build N 10` (layout/library/tile_passarray.tcl). N must be even,
+from 2 to 256.
 
-| cell | Ron, array, tt 27 C | pass_finger Ron / N | array / (finger / N) | 15 corners |
-|---|---|---|---|---|
-| passarray_16 | 46.096 Ohm | 43.012 Ohm | 1.072 | 36.399 to 59.792 Ohm |
-| passarray_32 | 23.143 Ohm | 21.506 Ohm | 1.076 | 18.294 to 29.991 Ohm |
-| passarray_64 | 11.760 Ohm | 10.753 Ohm | 1.094 | 9.3347 to 15.184 Ohm |
+## 1. Construction
 
-Array: `signoff sim signoff/library.toml passarray_ron`, 2026-12-24, extracted netlists (rc), after the strap change.
-Finger: pass_finger_ron at tt_27, 688.19 Ohm, divided by N by hand.
-The wider straps moved Ron by under 0.2%: the straps were 0.2% of it (table below).
+The fingers are placed at a pitch of 0.78 um, the distance from a finger's
+source strip centre to its drain strip centre, read from the finger's saved
+.mag by rostercells::cell_frame. A shared strip is 0.28 um wide between the
+two gates (licon.11, the contact, licon.11). Drain strips end the row, so
+every source strip is shared, because the body bias forward-biases the source
+junction. The end strips are the finger's own, 0.265 um wide.
 
-## Run A (290 nm straps)
+Each finger keeps its own n+ body tap above its diffusion. Its two tap
+contacts stay between its own strip centres, so they keep licon.2 from a
+neighbour's. The tap strips join into one, and the core's met1 body strip runs
+out to the core's drawn edges, where ring::around straps it to the n ring.
 
-The cells: passarray_4, passarray_16 and passarray_64, from `passarray::build N 10`.
-Each is N pass_finger instances (pfet_g5v0d10v5, W = 10 um, L = 0.5 um) with met2 source and drain buses, an n-tap ring on B and a p-tap ring on VSS.
-Extraction: parasitics = "rc" (signoff/library/passarray.toml), so the wiring's resistance is in the netlist.
-The bench: benches/passarray_ron.sp, one operating point a corner for the three sizes.
-Source at {vdd} = 3.3 V, gate at 0 V, each drain at {vdd} - 50 mV from its own source, body at the source, VSS at 0 V.
-So |VGS| = 3.3 V and |VDS| = 50 mV at every corner: the conditions of pass_finger_ron.
-Ron = |VDS| / |I(drain)|, port to port: fingers, contacts, straps and buses.
-The deck prints one figure a size, ron_4_ohm, ron_16_ohm and ron_64_ohm: one deck instantiates all three cells, so the names must differ.
+Every strip carries the finger's met1 strip, a via1 column along it and a met2
+strap 0.64 um wide over it. The straps land by via2 on two met3 buses laid
+over the fingers: the source bus over the lower half (from the gate strip to
+0.2 um below the middle of the strips) and the drain bus over the upper half
+(up to the body strip), 0.4 um apart (met3.3d). No wiring lies outside the
+fingers' own well, so the well is no larger than the fingers and their taps
+need.
 
-## Figures at tt 27 C
+The ports of the array are listed in the table below.
 
-| cell | Ron, array | pass_finger Ron / N | difference | array / (finger / N) |
-|---|---|---|---|---|
-| passarray_4 | 184.385 Ohm | 172.0475 Ohm | 12.338 Ohm | 1.072 |
-| passarray_16 | 46.1556 Ohm | 43.0119 Ohm | 3.144 Ohm | 1.073 |
-| passarray_64 | 11.7745 Ohm | 10.7530 Ohm | 1.0215 Ohm | 1.095 |
+| port | layer | what |
+|---|---|---|
+| D | met3 | drain bus, upper half of the fingers |
+| G | met1 | gate strip below the fingers |
+| S | met3 | source bus, lower half of the fingers |
+| B | met1 | body strip above the fingers, strapped to the n ring |
+| VSS | met1 | the p ring, labelled at two corners, touching no device |
 
-Array: run A, corner tt_27, extracted netlists (rc).
-Finger: pass_finger_ron's ron_ohm, 688.19 Ohm, run S2, corner tt_27, extracted netlist (c); divided by N by hand.
-On the schematics (m = N, no wiring) the bench gives 172.047, 43.0118 and 10.753 Ohm (run S3): finger / N to 0.001%.
-So the whole difference is the extracted wiring.
+## 2. Current limits
 
-## The difference: what it is made of
+passarray::build sizes every cut, strap and bus for the load current IMAX
+(-imax, default 10 mA) by the kit's DC average limits (technology LEF
+sky130_fd_sc_hd__nom.tlef, Tj 90 C) with a margin of 2, and refuses an array
+that falls short, naming the limit. A refused array leaves no file behind.
+A source column and an inner drain column carry two fingers' current,
+2 IMAX / N. A strap carries only what its column collects beyond its own
+via2, because the contacts are spread evenly along the strip. At W = 10 um
+that is 0.526 of the column's current.
 
-The difference is not the bus alone.
-It holds four parts, each split out of run A's extraction by the probe P1 (below):
+Each limit and its use in passarray_16 at 10 mA are listed in the table below.
 
-| part | passarray_4 | passarray_16 | passarray_64 |
+| item | kit limit | a column or bus holds | needed at N = 16, 10 mA |
 |---|---|---|---|
-| licon: the diffusion contacts | 10.057 Ohm | 2.514 Ohm | 0.6286 Ohm |
-| diffusion: device terminal to its contacts | 1.337 Ohm | 0.334 Ohm | 0.0836 Ohm |
-| strap: li, mcon, met1, via1, met2 strap | 1.001 Ohm | 0.249 Ohm | 0.0623 Ohm |
-| bus: the met2 source and drain buses | 0.0121 Ohm | 0.0637 Ohm | 0.2517 Ohm |
-| wiring in all (P1) | 12.408 Ohm | 3.162 Ohm | 1.027 Ohm |
-| difference (run A - run S2 / N) | 12.338 Ohm | 3.144 Ohm | 1.0215 Ohm |
+| mcon | 0.36 mA a cut | 27 cuts (the finger's) | 7 |
+| via1 | 0.29 mA a cut | 31 cuts | 9 |
+| via2 | 0.48 mA a cut | 12 cuts | 6 |
+| met2 strap | 2.8 mA/um | 0.64 um, 0.896 mA with the margin | 0.657 mA |
+| met3 bus | 6.8 mA/um | 5.235 um (S), 5.39 um (D) | 2.945 um |
 
-P1 puts a 688.19 Ohm resistor in place of each channel, so its wiring sum is linear; it lies within 0.6% of the simulated difference.
-The first three parts belong to the fingers and fall as 1/N.
-The bus grows with the array's length.
-At 4 and 16 fingers the contacts dominate; at 64 the bus is 25% of the wiring.
+At 10 mA the strap sets the least array at N = 12, and the bus sets the least
+width at W = 5.42 um for N = 16. With today's finger, via2 runs short before
+via1 or mcon at every W and N, so those two checks cannot fail now.
+They stay because the mcon count is read from the finger and would fall with
+it. tests/test_tile_args.tcl holds a case on each side of the strap, bus and
+via2 limits, of N, of W and of the odd count.
 
-## Bus resistance
+## 3. Area and junction
 
-By hand, from the drawn bus and the kit's values:
-- met2 sheet resistance 0.125 Ohm/sq (Magic's sky130A.tech, extract section, `resist (allm2)/metal2 125` mOhm/sq; the technology LEF sky130_fd_sc_hd__nom.tlef gives RPERSQ 0.125).
-- via1 4.5 Ohm a via (sky130A.tech `contact m2c 4500` mOhm; the LEF gives RESISTANCE 4.50).
-- Bus width Wb = 7.145 um (passarray.tcl: 2 x 10 mA / 2.8 mA/um, up to the 5 nm grid).
-- Bus length Lb = (N - 1) x 1.33 um + 1.07 um, from the first source strip to the last drain strip: 5.06, 21.02 and 84.86 um.
-- The port sits at the bus's centre: Magic's resistance extraction places it at the label's centre (flat.res.ext of run A: (42.41, -4.17) um for passarray_64's S, the centre of its bus).
-- The fingers draw equal currents spread along the bus. Fed at its centre, each half carries I/2 falling to 0 over Lb/2. The mean drop at the fingers is I x 0.125 Ohm x Lb / (12 Wb).
-- Two buses, source and drain: R_bus = 0.125 Ohm x Lb / (6 Wb).
+Area is the drawn bounding box of each cell, per um of gate width (N x 10 um).
+The core is the fingers, taps and wiring, without rings. The kit's device is
+sky130::sky130_fd_pr__pfet_g5v0d10v5_draw with its own defaults and w 10,
+l 0.5, nf N, drawn by tools/bench_passarray_draw.tcl as a yardstick only. It
+holds one n-tap guard ring. Before is the library at 8d01e78 (fingers on their
+own diffusion at 1.33 um, met2 buses above and below).
 
-| cell | R_bus by hand | R_bus in the extraction (P1) | extraction / hand |
-|---|---|---|---|
-| passarray_4 | 0.0148 Ohm | 0.0121 Ohm | 0.82 |
-| passarray_16 | 0.0613 Ohm | 0.0637 Ohm | 1.04 |
-| passarray_64 | 0.2474 Ohm | 0.2517 Ohm | 1.02 |
+The areas of runs C (after) and D (before) are listed in the table below, in
+um2 per um.
 
-The 1-D hand figure leaves out the spread across the bus's 7.145 um width; at 4 fingers the bus is shorter than it is wide.
-
-By difference of the simulations alone, at 64 fingers:
-- the fingers' share of the difference at N = 4 is 4 x 12.338 Ohm = 49.35 Ohm a finger (its bus, 0.012 Ohm, is left in);
-- at N = 64 that share is 49.35 / 64 = 0.771 Ohm;
-- the rest of the 1.0215 Ohm difference is the bus: 0.250 Ohm.
-
-So the bus of passarray_64 is 0.247 Ohm by hand, 0.250 Ohm by difference and 0.252 Ohm in the extraction.
-The via1 share is small: 31 vias a strap give 4.5 / 31 = 0.145 Ohm a strap, 0.290 Ohm a finger, 0.0045 Ohm over 64 fingers.
-
-## The fingers' wiring, by hand
-
-Per strap of one finger (W = 10 um), from the kit's values and the drawn counts:
-- licon to p+ diffusion: 585 Ohm a contact (sky130A.tech `contact mvpdc 585000` mOhm); 29 contacts; 20.17 Ohm.
-- mcon: 9.3 Ohm a contact (sky130A.tech 9300 mOhm; LEF 9.30); 27 contacts; 0.344 Ohm.
-- via1: 4.5 Ohm a via; 31 vias; 0.145 Ohm.
-- met1 strip and met2 strap in parallel along the 10 um strip, 0.29 um each, current fed along it and taken out at one end: 0.0625 Ohm/sq x 34.5 sq / 3 = 0.718 Ohm.
-- met2 stub to the bus: 0.6 um (source) and 0.74 um (drain), 0.29 um wide: 0.259 and 0.319 Ohm.
-
-| part, over N | hand, 4 | P1, 4 | hand, 64 | P1, 64 |
-|---|---|---|---|---|
-| licon (2 x 20.17 Ohm a finger) | 10.086 Ohm | 10.057 Ohm | 0.6303 Ohm | 0.6286 Ohm |
-| strap (2.99 Ohm a finger) | 0.748 Ohm | 1.001 Ohm | 0.0468 Ohm | 0.0623 Ohm |
-
-The strap by hand is 25% low: it leaves out the li between each licon and its nearest mcon (the two pitches, 0.34 and 0.36 um, do not line up).
-The diffusion part is Magic's own: it joins each device terminal to its contact column through 0.14 um of diffusion at 191 Ohm/sq over 10 um, 2.67 Ohm a side.
-
-The contacts may be counted twice.
-The model card already holds a source and drain series resistance: rsh x nrs = 1525.1 Ohm/sq x 0.014 sq = 21.35 Ohm a side (doc/pass_finger_ron.md, step 3).
-The extraction adds licon and diffusion, 22.84 Ohm a side, on top.
-If the card's rsh already holds the contacts, the extracted Ron is high by 6.2% (passarray_4) to 6.0% (passarray_64).
-This page does not settle it: the kit's SPICE resistor parameters (continuous/parameters_res_nom.spice) hold sw_rcn, 182 Ohm, and sw_rcp1, 145 Ohm, and no licon-to-p+ value to compare with.
-
-## All 15 corners
-
-From run A, extracted netlists (build/signoff/library/spec/values.csv). Difference: array - pass_finger Ron / N at the same corner (run S2).
-
-| corner | ron_4_ohm | difference | ron_16_ohm | difference | ron_64_ohm | difference |
+| N | core, before | core, after | kit device | after / kit | with rings, before | with rings, after |
 |---|---|---|---|---|---|---|
-| tt_27 | 184.385 | 12.34 | 46.1556 | 3.144 | 11.7745 | 1.022 |
-| tt_m40 | 152.433 | 12.32 | 38.1674 | 3.138 | 9.77685 | 1.020 |
-| tt_125 | 227.841 | 12.36 | 57.0195 | 3.149 | 14.491 | 1.023 |
-| ss_m40 | 159.65 | 12.32 | 39.9717 | 3.139 | 10.228 | 1.020 |
-| ss_27 | 193.472 | 12.34 | 48.4273 | 3.144 | 12.3424 | 1.022 |
-| ss_125 | 239.17 | 12.36 | 59.8518 | 3.149 | 15.1991 | 1.023 |
-| ff_m40 | 145.597 | 12.32 | 36.4585 | 3.138 | 9.34957 | 1.020 |
-| ff_27 | 175.738 | 12.34 | 43.9939 | 3.144 | 11.234 | 1.021 |
-| ff_125 | 216.983 | 12.36 | 54.3051 | 3.149 | 13.8123 | 1.023 |
-| sf_m40 | 158.904 | 12.32 | 39.7852 | 3.138 | 10.1814 | 1.020 |
-| sf_27 | 192.233 | 12.34 | 48.1174 | 3.144 | 12.265 | 1.022 |
-| sf_125 | 237.231 | 12.36 | 59.3672 | 3.149 | 15.0779 | 1.023 |
-| fs_m40 | 146.518 | 12.32 | 36.6887 | 3.138 | 9.40714 | 1.020 |
-| fs_27 | 177.172 | 12.34 | 44.3524 | 3.144 | 11.3236 | 1.021 |
-| fs_125 | 219.144 | 12.36 | 54.8455 | 3.149 | 13.9474 | 1.023 |
+| 16 | 3.5145 | 0.9810 | 1.2103 | 0.81 | 5.9117 | 2.4490 |
+| 32 | 3.4617 | 0.9376 | 1.1174 | 0.84 | 5.0071 | 1.9302 |
+| 64 | 3.4352 | 0.9159 | 1.0710 | 0.86 | 4.7599 | 1.6709 |
 
-All in Ohm.
-ron_4_ohm: 145.597 Ohm (ff_m40) to 239.17 Ohm (ss_125).
-ron_16_ohm: 36.4585 Ohm (ff_m40) to 59.8518 Ohm (ss_125).
-ron_64_ohm: 9.34957 Ohm (ff_m40) to 15.1991 Ohm (ss_125).
-The spread follows the finger's: temperature sets most of it, process about 5% either way.
-The difference is the same at every corner to 0.3%: the extraction is one, at Magic's nominal values.
-Its resistors carry no temperature coefficient and do not follow the res = high and low corners.
+The target, the core within 1.2 times the kit's area per um, is met at every
+size (0.81 to 0.86). Before, the core took 2.9 to 3.2 times the kit's area.
+With both rings the array takes 2.02, 1.73 and 1.56 times the kit's device,
+because it has two rings (R17) against the kit's one.
 
-## Bounds
+Abutment boxes measure differently. The core's box (FIXED_BBOX, the drawn box
+grown by half of the worst spacing to a foreign cell, nwell.8 among them) is
+1.3082, 1.1743 and 1.1074 um2/um. The kit's generator writes a box inside its
+own n-well, 1.0502, 0.9999 and 0.9747 um2/um. Box to box the ratio is 1.25,
+1.17 and 1.14. The core's box against the kit's drawn area is 1.08, 1.05 and
+1.03.
 
-Rows in signoff/library/passarray.toml, at every corner, on the extracted netlists (rc).
-Each bound is the 15-corner extreme of run A widened by 10%, rounded outward to 3 significant figures.
+Junction area and perimeter follow Magic's extraction: a strip's whole
+outline, the gate edge too, with a strip between two gates split evenly
+between them. The kit's strips are separate nets, so the tool colours them
+along the row and calls the side without the end strips the source. The
+figures of runs C and D per finger are listed in the table below.
 
-| row | figure | min | max |
-|---|---|---|---|
-| passarray_4_ron | ron_4_ohm | 131 Ohm (0.9 x 145.597) | 264 Ohm (1.1 x 239.17) |
-| passarray_16_ron | ron_16_ohm | 32.8 Ohm (0.9 x 36.4585) | 65.9 Ohm (1.1 x 59.8518) |
-| passarray_64_ron | ron_64_ohm | 8.41 Ohm (0.9 x 9.34957) | 16.8 Ohm (1.1 x 15.1991) |
+| layout | source area | source perimeter | drain area | drain perimeter |
+|---|---|---|---|---|
+| before, every N | 2.65 um2 | 20.53 um | 2.65 um2 | 20.53 um |
+| after, N = 16 | 1.40 um2 | 10.28 um | 1.5562 um2 | 11.561 um |
+| after, N = 32 | 1.40 um2 | 10.28 um | 1.4781 um2 | 10.921 um |
+| after, N = 64 | 1.40 um2 | 10.28 um | 1.4391 um2 | 10.600 um |
+| kit, N = 16 | 1.45 um2 | 10.29 um | 1.6312 um2 | 11.576 um |
+| kit, N = 32 | 1.45 um2 | 10.29 um | 1.5406 um2 | 10.933 um |
+| kit, N = 64 | 1.45 um2 | 10.29 um | 1.4953 um2 | 10.612 um |
 
-Why 10%:
-- The wiring does not follow temperature. The kit's met2 tc1 is 3.16e-3 /K (models_resistors.spice); on the metal share of passarray_64 (bus and strap, 0.31 Ohm) that is +0.1 Ohm at 125 C, +0.6% of Ron.
-- The wiring does not follow the res corner. At res = high the kit raises met2 to 0.143 Ohm/sq and via1 to 11.85 Ohm: under +0.5% of Ron.
-- The contacts may be counted twice (above): up to 6.2% high.
-- Model and simulator releases move a figure like this by a few percent.
-- A factor of 2 still fails, at every corner and both ways: half the fingers gives about 2 x 145.597 = 291 Ohm at 4 fingers (max 264), 72.9 Ohm at 16 (max 65.9), 18.7 Ohm at 64 (max 16.8); twice the fingers gives about 119.6, 29.9 and 7.60 Ohm at most (min 131, 32.8, 8.41). A doubled L fails the same way.
+The source junction of a finger falls by 47% in area and 50% in perimeter, to
+within 4% of the kit's device, whose strips are 0.29 um wide.
 
-## Straps and current density
+## 4. Junction geometry in the schematics
 
-A strap, 0.29 um of met2, carries one finger's share of the load from its strip to the bus.
-The kit's limit (technology LEF, met2 DCCURRENTDENSITY AVERAGE 2.8 mA/um at Tj 90 C) is 0.81 mA on 0.29 um; with passarray.tcl's margin of 2, 0.41 mA.
-At 10 mA a strap carries 2.5 mA in passarray_4, 0.63 mA in passarray_16 and 0.16 mA in passarray_64.
-passarray::build checks the via1 count on each strap for 10 mA; it does not check the strap's width.
-The 10 mA rule on the straps holds from N = 13 fingers at the kit's limit, from N = 25 with the margin of 2.
+cells/pass_schematics.tcl types out cells/pass_finger.spice,
+pass_finger_w0p42.spice and passarray_{16,32,64}.spice from the drawn layout
+in build/mag (run it after `make layout`). It flattens each cell's diffusion
+and gates, finds each finger's strips by its D and S labels and gives each
+finger one device line with its own as, ad, ps and pd. No line uses m.
 
-## Runs
+The devices of the array schematics are listed in the table below.
 
-Run A, the corner table, the array figures and the rows:
-`signoff run signoff/library.toml --only drc,lvs,pex,spec -v`, 2026-12-24 04:48:46 UTC, signoff 1.6c, ngspice-45, all 15 corners.
-Inputs: benches/passarray_ron.sp sha256 3a75c26e..., build/mag/passarray_4.mag 29128544..., passarray_16.mag 574bea5f..., passarray_64.mag d1ee90ac... (from `make layout`, 04:42 UTC).
-Verdict PARTIAL (--only). spec: PASS, 6 of 6 rows, each met at 15 of 15 corners.
-drc, lvs, pex: passarray_4, passarray_16 and passarray_64 pass; pex with 62, 488 and 2726 resistors of wiring.
-The groups stand OPEN on other cells, all on signoff/pending (mim_unit, xres_segment, guard pieces, mirror, centroid, ladder).
+| fingers | as | ps | ad | pd | count |
+|---|---|---|---|---|---|
+| the two at the ends | 1.4 | 10.28 | 2.65 | 20.53 | 2 |
+| every other | 1.4 | 10.28 | 1.4 | 10.28 | N - 2 |
 
-Other runs, same date:
-- S1: `signoff sim signoff/library.toml passarray_ron`, 04:45:59 UTC, 15 corners, extracted: the same values as run A.
-- S2: `signoff sim signoff/library.toml pass_finger_ron`, right after S1, 15 corners, extracted: ron_ohm 688.19 Ohm at tt_27, the values of doc/pass_finger_ron.md.
-- S3: `signoff sim signoff/library.toml passarray_ron --corner tt_27 --schematic`, 04:49:54 UTC: 172.047, 43.0118 and 10.753 Ohm.
-- Before the rows were written: `signoff run signoff/library.toml --only drc,lvs,pex -v`, about 04:44 UTC: the three cells passed drc, lvs and pex (rc).
+pass_finger has as = ad = 2.65 um2 and ps = pd = 20.53 um, and
+pass_finger_w0p42 has 0.1113 um2 and 1.37 um.
+Run E compared them once with Magic's extraction of the drawn cells. Every
+device's W, L, source and drain geometry agrees exactly, as a set, in all five
+cells, and so do the totals a net (passarray_64: source 89.6 um2 and
+657.92 um, drain 92.1 um2 and 678.42 um).
 
-Probe P1, the split of the wiring, 04:49:43 UTC, on run A's extraction:
-`tclsh tools/passarray_wiring_split.tcl N 688.19` for N = 4, 16 and 64.
-It reads build/signoff/library/cells/passarray_N/rc (flat.spice, the full network before signoff reduces it, and flat.res.ext for the node positions), puts 688.19 Ohm in place of each channel, drives 1 V from S to D in ngspice (one operating point, one thread), and sums I^2 R over each class of resistor.
+## 5. On-resistance
 
-The hand figures are arithmetic on the values named on this page, done with python3 as a calculator.
+The bench, benches/passarray_ron.sp, holds the three sizes at pass_finger_ron's
+conditions: source at {vdd} = 3.3 V, gate at 0 V, each drain 50 mV below the
+source, body at the source, VSS at 0 V. Ron = |VDS| / |I(drain)|, port to
+port, on the extracted netlists with parasitics rc, so the contacts, straps
+and buses are in the figure.
 
-ngspice runs: 30 by run A (2 benches, 15 corners), 1 by an earlier tt_27 trial of passarray_ron, 30 by S1 and S2, 2 by S3 (run twice), 6 by P1 (run twice, same figures); one operating point each.
+The figures at tt 27 C are listed in the table below, beside pass_finger_ron's
+688.19 Ohm (run B) divided by N by hand.
 
-## Not run
+| cell | before (run D2) | after (run B) | finger / N | after / (finger / N) | after / before |
+|---|---|---|---|---|---|
+| passarray_16 | 46.096 Ohm | 48.480 Ohm | 43.012 Ohm | 1.127 | 1.052 |
+| passarray_32 | 23.143 Ohm | 24.311 Ohm | 21.506 Ohm | 1.130 | 1.050 |
+| passarray_64 | 11.760 Ohm | 12.223 Ohm | 10.753 Ohm | 1.137 | 1.039 |
+
+On the schematics, with no wiring, the bench gives 43.0118, 21.5059 and
+10.753 Ohm (run S1), finger / N to 0.001%, so the whole difference is the
+extracted wiring.
+
+Probe P1 splits that wiring into its parts, listed in the table below for
+after (run B's extraction) and before (run D2's).
+
+| part | 16, before | 16, after | 32, before | 32, after | 64, before | 64, after |
+|---|---|---|---|---|---|---|
+| licon | 2.514 | 4.863 | 1.257 | 2.473 | 0.6286 | 1.2467 |
+| diffusion | 0.334 | 0.334 | 0.167 | 0.167 | 0.0836 | 0.0836 |
+| metal | 0.253 | 0.295 | 0.222 | 0.178 | 0.299 | 0.147 |
+| wiring (P1) | 3.102 | 5.496 | 1.646 | 2.819 | 1.012 | 1.477 |
+| array - finger / N | 3.084 | 5.468 | 1.637 | 2.805 | 1.007 | 1.470 |
+
+All in Ohm. P1 puts 688.19 Ohm in place of each channel, so its sum is
+linear. It lies within 0.6% of the simulated difference.
+
+The contacts explain the rise. A shared strip's 29 contacts now serve two
+fingers, so each finger has half as many. A column of 29 contacts is
+585 Ohm / 29 = 20.17 Ohm (sky130A.tech `contact mvpdc 585000` mOhm). Its N/2
+source columns each carry two fingers' current, and of its N/2 + 1 drain
+columns the two at the ends carry one. By hand the contacts come to
+(4N - 2) x 20.17 Ohm / N^2: 4.885, 2.482 and 1.251 Ohm, against P1's 4.863,
+2.473 and 1.247 Ohm. Before they were 2 x 20.17 Ohm / N.
+
+The diffusion part is Magic's own, 2.67 Ohm a device terminal, as before.
+The met3 buses are small. Fed at the label's centre, with the current spread
+evenly along a bus of length Lb = 0.78 um x N + 0.64 um, both buses come to
+0.047 Ohm/sq x Lb / 12 x (1 / 5.235 um + 1 / 5.39 um): 0.019, 0.038 and
+0.075 Ohm. The met2 buses of before were 0.064 Ohm at 16 fingers and
+0.252 Ohm at 64 (probe P1 of the earlier version of this page, with 290 nm
+straps). The rest of the metal part (li, mcon, met1, via1, the straps,
+via2) is about 4.5 Ohm / N. Magic's resistance netlist names no layer, so P1
+does not split the buses out.
+
+The contacts may be counted twice. The model card already holds rsh x nrs =
+21.35 Ohm a side (doc/pass_finger_ron.md, step 3), and the extraction adds the
+contacts on top. They are now 10.0% (16) to 10.2% (64) of Ron, so if the
+card's rsh already holds them the extracted Ron is high by up to that.
+
+## 6. All 15 corners
+
+The 15 corners of run B are listed in the table below. Difference: array -
+pass_finger Ron / N at the same corner, both from run B.
+
+| corner | ron_16_ohm | difference | ron_32_ohm | difference | ron_64_ohm | difference |
+|---|---|---|---|---|---|---|
+| tt_27 | 48.480 | 5.468 | 24.311 | 2.805 | 12.223 | 1.470 |
+| tt_m40 | 40.488 | 5.459 | 20.314 | 2.800 | 10.225 | 1.467 |
+| tt_125 | 59.348 | 5.477 | 29.744 | 2.809 | 14.940 | 1.472 |
+| ss_m40 | 42.292 | 5.459 | 21.217 | 2.800 | 10.676 | 1.468 |
+| ss_27 | 50.752 | 5.469 | 25.446 | 2.805 | 12.791 | 1.470 |
+| ss_125 | 62.180 | 5.477 | 31.161 | 2.809 | 15.648 | 1.472 |
+| ff_m40 | 38.779 | 5.459 | 19.460 | 2.800 | 9.7974 | 1.467 |
+| ff_27 | 46.318 | 5.468 | 23.230 | 2.804 | 11.682 | 1.470 |
+| ff_125 | 56.633 | 5.477 | 28.387 | 2.809 | 14.261 | 1.472 |
+| sf_m40 | 42.106 | 5.459 | 21.124 | 2.800 | 10.629 | 1.467 |
+| sf_27 | 50.442 | 5.469 | 25.292 | 2.805 | 12.713 | 1.470 |
+| sf_125 | 61.696 | 5.478 | 30.918 | 2.809 | 15.527 | 1.472 |
+| fs_m40 | 39.009 | 5.459 | 19.575 | 2.800 | 9.8550 | 1.467 |
+| fs_27 | 46.677 | 5.468 | 23.409 | 2.804 | 11.772 | 1.470 |
+| fs_125 | 57.174 | 5.477 | 28.657 | 2.809 | 14.396 | 1.472 |
+
+All in Ohm. Against before (run D2) at the same corner the array is 3.1% to
+6.5% higher. The difference is the same at every corner to 0.4%, because the
+extraction is one, at Magic's nominal values, with no temperature coefficient
+and no res corner on the wiring.
+
+## 7. Bounds
+
+The rows in signoff/library/passarray.toml check ron_16_ohm, ron_32_ohm and
+ron_64_ohm at every corner, on the extracted netlists (rc). Their bounds were
+derived from the separate-diffusion array's 15-corner spread (signoff sim,
+2026-12-24, after the straps were widened, repeated as run D2) widened by 10%
+and rounded outward to 3 significant figures. Every bound still holds for the
+shared-diffusion array, so none is changed.
+
+The bounds and the margins left by run B are listed in the table below.
+
+| row | min | max | run B spread | below max |
+|---|---|---|---|---|
+| passarray_16_ron | 32.7 Ohm | 65.8 Ohm | 38.779 to 62.180 Ohm | 5.8% |
+| passarray_32_ron | 16.4 Ohm | 33.0 Ohm | 19.460 to 31.161 Ohm | 5.9% |
+| passarray_64_ron | 8.40 Ohm | 16.8 Ohm | 9.7974 to 15.648 Ohm | 7.4% |
+
+A factor of 2 still fails at every corner both ways. Half the fingers gives at
+least 77.6, 38.9 and 19.6 Ohm (max 65.8, 33.0, 16.8). Twice the fingers gives
+at most 31.1, 15.6 and 7.82 Ohm (min 32.7, 16.4, 8.40).
+
+## 8. Drawing time
+
+tools/bench_passarray_draw.tcl also times a 100-finger array of 10 um and the
+kit's generator at nf 100, each with its save. It is a benchmark, not a test.
+On this machine (nproc 8, load average 7.4 with other sessions running) run C
+gave 3500 ms for `passarray::build 100 10` and 395 ms for the kit's generator.
+Run D gave 2422 ms for the array of 8d01e78 under the same load. Most of the
+tiler's time is ring::around reading the core's met1 through every finger's
+.mag (1.17 s of 1.59 s in probe P2, a build before abutment boxes were
+written).
+
+## 9. Runs
+
+Run B, the figures after, the corner table and the rows:
+`signoff run signoff/library.toml --only drc,lvs,pex,spec -v`, 2026-12-24
+07:02:48 to 07:03:41 UTC, signoff 1.6c, ngspice-45, all 15 corners, after
+`make layout` and `tclsh cells/pass_schematics.tcl`. Inputs:
+benches/passarray_ron.sp sha256 e2198579..., pass_finger_ron.sp 250186f3...,
+build/mag/passarray_16.mag 520eb352..., passarray_32.mag b37b3545...,
+passarray_64.mag 35b3562c..., pass_finger.mag ba2fa396... Verdict PARTIAL
+(--only). drc, lvs and pex pass for pass_finger, pass_finger_w0p42 and the
+three arrays (pex with 504, 1243 and 3121 resistors of wiring), and spec
+passes 31 of 31 rows, each pass array row at 15 of 15 corners. lvs stands
+OPEN on the six guard pieces only (their row in signoff/pending).
+
+Other runs, same date, in /work/main unless named:
+- S1, 07:03:47: `signoff sim signoff/library.toml passarray_ron --corner tt_27 --schematic`.
+- S2, 07:03:48: `signoff sim signoff/library.toml pass_finger_ron --corner tt_27 --schematic`: 688.19 and 657.24 Ohm.
+- S3, 07:03:49: `signoff sim signoff/library.toml passarray_ron --corner tt_27`: the values of run B.
+- P1, 07:03:44: `tclsh tools/passarray_wiring_split.tcl N 688.19` for N = 16, 32 and 64 on run B's extraction.
+- E, 07:04:06: `signoff extract signoff/library.toml pass_finger pass_finger_w0p42 passarray_16 passarray_32 passarray_64`, compared with the schematics by a python3 scratch script (not kept).
+- C, 07:04:17: `timeout 600 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tools/bench_passarray_draw.tcl`.
+- D, 07:04:29: the same tool in a copy of 8d01e78 (`git archive HEAD`, `make layout`), the tool copied in.
+- D2, in that copy: `signoff run signoff/library.toml --only pex` (07:04:44), `signoff sim signoff/library.toml passarray_ron` (07:05:05, 15 corners, 46.0961, 23.1426 and 11.7596 Ohm at tt_27), and P1 on its extraction (07:05:30).
+- P2: a scratch Magic script timing ring::around and finish inside one `passarray::build 100 10`, before abutment boxes were written (not kept).
+
+The hand figures are arithmetic on the values named on this page, done with
+python3 as a calculator. ngspice runs: 30 by run B (2 benches, 15 corners),
+3 by S1 to S3, 15 by D2, 6 by the two P1 probes, one operating point each.
+
+## 10. Not run
 
 - Mismatch: the rows have no samples.
-- Forward body bias on the arrays: only pass_finger has a ron_fbb_ohm row.
+- Forward body bias on the arrays, and the junction leakage with the new
+  areas: only pass_finger has a ron_fbb_ohm row.
 - Ron away from |VDS| = 50 mV, with the gate above 0 V, or at 10 mA.
-- A second extraction at the res corners or with temperature coefficients on the wiring.
-- The hand split at corners other than tt 27 C.
-- The other sign-off groups (lock, lef, rebuilt, goals, faults): run A was --only drc,lvs,pex,spec.
-
-## Drawing time
-
-A benchmark, not a test; not in `make test`.
-`timeout 600 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tools/bench_passarray_draw.tcl`
-2026-12-24 04:48:19 UTC; this machine: nproc 8, AMD EPYC, x86_64, load average 1.6 (other sessions running); Magic 8.3 revision 629, Tcl 8.6.16.
-Both draw a 100-finger pfet_g5v0d10v5 of 1000 um in all, timed with Tcl's `clock milliseconds` (in Magic, `orig_clock milliseconds`: Magic renames Tcl's clock).
-
-| what | time |
-|---|---|
-| `passarray::build 100 10`: 100 fingers of 10 um, straps with 6200 via1, buses, n-tap and p-tap rings; 8 .mag files written | 597 ms |
-| kit generator `sky130::sky130_fd_pr__pfet_g5v0d10v5_draw`, its defaults with w 10, l 0.5, nf 100: painted into one cell | 224 ms |
-| the same, with the cell saved | 227 ms |
-
-Ratio, library tiler / kit generator (with save): 597 / 227 = 2.6.
-Two more runs right after gave 559 / 231 ms (2.4) and 831 / 234 ms (3.6): the tiler's time moves with the machine's load, the generator's by 3%.
-
-The two do not draw the same thing:
-- The kit's cell is 81.3 um x 13.0 um: 100 gates on shared diffusion (0.8 um pitch), one n-tap guard ring, source and drain contacts not joined.
-- passarray::build's is 140.8 um x 32.8 um: fingers on their own diffusion (1.33 um pitch), each with its body tap, the met2 straps and buses, two rings.
-- A scratch extraction of both cells after the runs (Magic, `extract all` and `ext2spice lvs` on build/bench_draw) gives 100 devices of W = 10 um, L = 0.5 um in each: the kit's as 100 devices with their own source and drain nets, the tiler's as 100 fingers on D, S and the body and gate strips.
-The kit's generator was measured here only; the library never uses it.
+- A second extraction at the res corners or with temperature coefficients on
+  the wiring.
+- The other sign-off groups (lock, lef, rebuilt, goals, faults): run B was
+  --only drc,lvs,pex,spec.
+- KLayout's DRC of the arrays outside the library sizes. The argument tests
+  only draw them, and Magic's DRC of four of their cores (N = 2, 4, 16 and 256
+  at W = 1.14 to 10 um) was a scratch check.
