@@ -19,6 +19,9 @@ The table lists every recorded `make test`.
 | 4 | 8 | 60: the above and passarray_ron at 15 corners | 30 s | not recorded | `time make test`, 2026-12-24 |
 | 5 | 8 | 225: the above, and ladder_ratio, mirror_ratio, pair_offset at 15 corners and on 40 mismatch samples each | 47 s | 3.1 min | `time make test`, 2026-12-24 |
 | 9 | 8 | 225: the same benches as issue 5 | 88 s | 5.3 min | `time bash .ci/run` on a clean clone with an empty HOME, 2026-12-24 |
+| 10 | 8 | 225: the same benches; signoff also judges 113 pair cells in drc, lvs and pex | 224 s | 8.7 min | `time bash .ci/run` on a clean clone with an empty HOME, 2026-12-24 |
 
 On 2 cores the CPU time of issue 9 projects to about 2.7 minutes of wall
-time, if the runs share both cores fully.
+time, and that of issue 10 to about 4.4 minutes, if the runs share both
+cores fully. Of issue 10's time, signoff's DRC of the library and its pairs
+takes 162 s, most of it one Magic pass over the flattened library.
