@@ -1,4 +1,7 @@
-# rostercells: every target calls tools; recipes hold no logic of their own.
+#---------------------------------------------------------------
+# Makefile --- layouts, views, sizing and tests of rostercells
+#---------------------------------------------------------------
+# Recipes call tools and hold no logic of their own.
 SHELL       := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 PDK_ROOT    ?= /opt/pdk
@@ -9,7 +12,8 @@ MAGIC       := timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC)
 
 # Targets named like folders (layout, ...) must be phony, or make calls them
 # up to date and builds nothing.
-.PHONY: all layout test tests signoff signoff-library signoff-ldo pending clean relock check-taps check-rings gds extract
+.PHONY: all layout test tests signoff signoff-library signoff-ldo pending clean relock check-taps check-rings gds extract \
+        gmid check-gmid plots sizing-fbb sizing-width
 
 all: layout gds extract signoff
 
@@ -57,7 +61,30 @@ check-taps: layout
 check-rings: layout
 	tclsh lib/rostercells/check/ring.tcl --all build/mag
 
-test: tests check-taps check-rings signoff pending
+# gm/Id tables of the 5 V devices (sizing/gmid/), committed: 90 ngspice runs.
+gmid:
+	tclsh sizing/gmid.tcl tables
+
+# The committed tables against a fresh run in build/sizing/gmid_check.
+check-gmid:
+	mkdir -p build/log
+	tclsh sizing/gmid.tcl check > build/log/check-gmid.txt 2>&1 || { tail -30 build/log/check-gmid.txt; exit 1; }
+	tail -n 1 build/log/check-gmid.txt
+
+# SVG plots of the committed tables: build/plots/.
+plots:
+	tclsh sizing/gmid.tcl plots build/plots
+
+# Body-bias study (sizing/fbb/) on the extracted pass arrays.
+sizing-fbb: extract
+	tclsh sizing/fbb.tcl
+
+# Pass width (sizing/pass_width/) and sizing/sizes.tcl: 180 runs, about 2 min.
+sizing-width: layout
+	tclsh sizing/pass_width.tcl -workers 8 -bias 0.235
+	tclsh sizing/make_sizes.tcl -bias 0.235
+
+test: tests check-taps check-rings check-gmid signoff pending
 
 pending:
 	@echo "== signoff/pending: items not built or not met yet"

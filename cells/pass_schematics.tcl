@@ -23,6 +23,13 @@ set cells {
     passarray_64       "64 pass fingers with n and p rings"
 }
 
+# The LDO's size from sizing/sizes.tcl
+source [file join [pwd] sizing sizes.tcl]
+set ldo_fingers $::sizes::pass_fingers
+if {![dict exists $cells passarray_$ldo_fingers]} {
+    dict set cells passarray_$ldo_fingers "$ldo_fingers pass fingers, the LDO's pass device"
+}
+
 # Finger instances under PATH: {transform path} of each cell holding a gate
 proc fingers {path {t {1 0 0 0 1 0}}} {
     global magdir

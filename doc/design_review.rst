@@ -52,7 +52,9 @@ The table lists each finding in the order of the review.
      - Array sized for 150 to 200 mV of dropout at the worst corner, buses
        included, with 0.5 V of gate range left; pass_half run as soon as
        the layout exists.
-     - Not built yet: sizing:pass_width, ldo:faults:pass_half.
+     - The pass-width report (Sizing: pass device width), issue 11: 60
+       fingers, 193.0 mV at the worst corner, at least 0.70 V of gate range
+       left; not built yet: ldo:faults:pass_half.
    * - R4
      - A PMOS-input amplifier tops out near 2 V, where the pass device
        conducts 54 to 75 mA at VIN 4.5 V, 100 uA.
@@ -158,7 +160,9 @@ The table lists each finding in the order of the review.
      - Double guard around the pass array (two-row p-ring on VSS, n-well
        ring on VIN); the PNP's collector current counted in the study and
        in fbb_leakage.
-     - Not built yet: sizing:fbb_study, ldo:spec:fbb_leakage.
+     - The body-bias study counts the PNP's collector current (4.6 to 6.5
+       times the junction's near the limit), issue 11; the double guard and
+       the fbb bench are not built yet: ldo:spec:fbb_leakage.
    * - R18
      - 20 of 40 box-to-box placements of library cells fail Magic's DRC.
      - high
@@ -184,7 +188,7 @@ The table lists each finding in the order of the review.
        the extracted geometry.
      - Pass finger and pass array schematics carry as, ad, ps and pd from
        the drawn geometry, compared with Magic's extraction (issue 10); not
-       built yet: sizing:fbb_study.
+       the body-bias study reads the extracted geometry (issue 11).
    * - R21
      - The sense check at 10 Hz fails a stable loop of 104 dB DC gain.
      - high

@@ -16,7 +16,7 @@ namespace eval sizing {
 proc sizing::corner_header {process temp {res typical} {cap typical}} {
     variable pdk
     if {$process ni {tt ss ff sf fs}} { error "sizing: process '$process' is not tt ss ff sf fs" }
-    if {![string is double -strict $temp]} { error "sizing: temperature '$temp' is not a number" }
+    if {![regexp {^[-+]?[0-9]+(\.[0-9]*)?$} $temp]} { error "sizing: temperature '$temp' is not a number" }
     foreach {what v} [list res $res cap $cap] {
         if {$v ni {typical high low}} { error "sizing: $what '$v' is not typical, high or low" }
     }
@@ -62,32 +62,43 @@ proc sizing::corners {} {
     return $out
 }
 
+# Model header of a named corner of the list (tt_27, ss_125, ...)
+proc sizing::corner {name} {
+    foreach c [corners] {
+        if {[lindex $c 0] eq $name} { return [corner_header {*}[lrange $c 1 end]] }
+    }
+    error "sizing: corner '$name' is not one of the 15 ([join [lmap c [corners] {lindex $c 0}] { }])"
+}
+
 #---------------------------------------------------------------
 # Runs
 #---------------------------------------------------------------
 
 # Runs JOBS, a list of {name deck-text}, on a fixed number of workers
 # Worker k runs its jobs one after the other in ROOT/wk, one ngspice
-# thread each. Returns a dict name -> stdout. A failed, timed-out or
-# silent run is an error naming its deck.
+# thread each. Returns a dict name -> stdout. A failed or timed-out run,
+# or one that printed an ngspice error, is an error naming its deck.
 proc sizing::run_all {jobs root {workers ""}} {
     variable timeout
     if {$workers eq ""} { set workers $sizing::workers }
     if {![string is integer -strict $workers] || $workers < 1} { error "sizing: workers '$workers' is not a count" }
     if {![llength [auto_execok ngspice]]} { error "sizing: ngspice is not installed" }
+    if {[string trim $root] eq "" || [file normalize $root] eq "/"} { error "sizing: run folder '$root' is not a folder to clear" }
     file delete -force $root
     set names {}
+    set checked {}
     foreach job $jobs {
         lassign $job name text
         if {![regexp {^[A-Za-z0-9_.-]+$} $name]} { error "sizing: job name '$name' is not a file name" }
         if {$name in $names} { error "sizing: job $name given twice" }
         lappend names $name
+        lappend checked [list $name [one_thread $name $text]]
     }
 
     # Deal the jobs to the workers
     set queues [dict create]
     set k 0
-    foreach job $jobs {
+    foreach job $checked {
         dict lappend queues [expr {$k % $workers}] $job
         incr k
     }
@@ -108,7 +119,9 @@ proc sizing::run_all {jobs root {workers ""}} {
         set fh [open [file join $dir run.sh] w]
         puts $fh $script
         close $fh
-        lappend pipes [open "|sh -c [list "cd [file normalize $dir] && OMP_NUM_THREADS=1 sh run.sh"]" r]
+        # HOME is the run folder, so no user's .spiceinit changes a run
+        set here [file normalize $dir]
+        lappend pipes [open "|sh -c [list "cd '$here' && HOME='$here' OMP_NUM_THREADS=1 sh run.sh"]" r]
     }
     foreach p $pipes {
         read $p
@@ -125,16 +138,34 @@ proc sizing::run_all {jobs root {workers ""}} {
             if {![file readable [file join $dir $name.rc]]} { error "sizing: $deck left no exit code" }
             set rc [string trim [slurp [file join $dir $name.rc]]]
             set text [slurp [file join $dir $name.out]]
+            set bad [regexp -line -inline {^\s*Error.*|^\s*ERROR.*|.*(singular matrix|Timestep too small|simulation\(s\) aborted|simulation aborted|iteration limit reached|No Convergence).*} $text]
             if {$rc ne "0"} {
-                error "sizing: $deck: ngspice exit $rc[expr {$rc eq "124" ? " (timed out)" : ""}]: [join [lrange [split $text \n] end-5 end] { | }]"
+                set why [expr {[llength $bad] ? "'[string trim [lindex $bad 0]]'" : [join [lrange [split $text \n] end-5 end] { | }]}]
+                error "sizing: $deck: ngspice exit $rc[expr {$rc eq "124" ? " (timed out)" : ""}]: $why"
             }
-            if {[regexp -line {^\s*Error|^\s*ERROR|singular matrix|Timestep too small} $text line]} {
-                error "sizing: $deck: ngspice printed '$line'"
+            if {[llength $bad]} {
+                error "sizing: $deck: ngspice printed '[string trim [lindex $bad 0]]'"
             }
             dict set out $name $text
         }
     }
     return $out
+}
+
+# TEXT with one ngspice thread: the line goes in after .control when missing
+# ngspice starts two threads when the deck does not say otherwise, whatever
+# OMP_NUM_THREADS holds.
+proc sizing::one_thread {name text} {
+    if {[string trim $text] eq ""} { error "sizing: job $name has an empty deck" }
+    set lines [split $text \n]
+    set control [lsearch -regexp $lines {(?i)^\s*\.control\s*$}]
+    if {$control < 0} { error "sizing: deck $name has no .control section to print its values" }
+    set given [lsearch -inline -regexp $lines {(?i)^\s*set\s+num_threads\s*=}]
+    if {$given ne ""} {
+        if {![regexp {(?i)^\s*set\s+num_threads\s*=\s*1\s*$} $given]} { error "sizing: deck $name asks for '[string trim $given]', runs take one thread" }
+        return $text
+    }
+    return [join [linsert $lines [expr {$control + 1}] "set num_threads = 1"] \n]
 }
 
 proc sizing::slurp {path} {
@@ -157,8 +188,9 @@ proc sizing::values {text deck} {
         incr n
         set line [string trim $line]
         if {[string index $line 0] ne "@"} continue
-        if {![regexp {^@\s*([A-Za-z_][A-Za-z0-9_.:]*)\s*=\s*(\S+)$} $line -> key value]
-            || ![string is double -strict $value]} {
+        # Decimal numbers only: Tcl would also take nan, inf and 0x10
+        if {![regexp {^@\s*([A-Za-z_][A-Za-z0-9_.:]*)\s*=\s*([-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?)$} $line -> key value]
+            || ![string is double -strict $value] || abs(double($value)) > 1e300} {
             error "sizing: $deck line $n: unparsed value line '$line'"
         }
         if {[dict exists $out $key]} { error "sizing: $deck line $n: $key printed twice" }

@@ -1,0 +1,8 @@
+* runner test: a subcircuit no file defines
+V1 a 0 1
+X1 a 0 nokit_resistor
+.control
+op
+echo "@ v = $&v(a)"
+.endc
+.end

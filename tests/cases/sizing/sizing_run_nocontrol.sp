@@ -1,0 +1,5 @@
+* runner test: a deck with no .control section
+V1 a 0 1
+R1 a 0 1k
+.op
+.end

@@ -1,0 +1,7 @@
+* runner test: a run that prints no value
+V1 a 0 1
+R1 a 0 1k
+.control
+op
+.endc
+.end

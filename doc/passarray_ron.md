@@ -4,7 +4,8 @@ The pass array is N pass_finger cells (sky130_fd_pr__pfet_g5v0d10v5, W = 10 um
 in the library, L = 0.5 um) in one row, every other finger mirrored, so that
 neighbours share a source or a drain strip. It sits in an n-tap ring on the
 body B and a p-tap ring on VSS, both drawn by ring::around. The library sizes
-are passarray_16, passarray_32 and passarray_64, from
+are passarray_16, passarray_32 and passarray_64, and passarray_60, the LDO's
+size read from sizing/sizes.tcl (doc/pass_width.md), from
 `passarray::build N 10` (layout/library/tile_passarray.tcl). N must be even,
 from 2 to 256.
 
@@ -160,6 +161,13 @@ On the schematics, with no wiring, the bench gives 43.0118, 21.5059 and
 10.753 Ohm (run S1), finger / N to 0.001%, so the whole difference is the
 extracted wiring.
 
+The bench now holds passarray_60 as well. Its figure at tt 27 C (run R60) is
+listed in the table below.
+
+| cell | after (run R60) | finger / N | after / (finger / N) |
+|---|---|---|---|
+| passarray_60 | 13.027 Ohm | 11.470 Ohm | 1.136 |
+
 Probe P1 splits that wiring into its parts, listed in the table below for
 after (run B's extraction) and before (run D2's).
 
@@ -221,7 +229,30 @@ pass_finger Ron / N at the same corner, both from run B.
 | fs_125 | 57.174 | 5.477 | 28.657 | 2.809 | 14.396 | 1.472 |
 
 All in Ohm. Against before (run D2) at the same corner the array is 3.1% to
-6.5% higher. The difference is the same at every corner to 0.4%, because the
+6.5% higher.
+
+The 15 corners of passarray_60 (run R60) are listed in the table below, with
+the difference to pass_finger's Ron / 60 at the same corner (run S60).
+
+| corner | ron_60_ohm | difference |
+|---|---|---|
+| tt_27 | 13.027 | 1.557 |
+| tt_m40 | 10.896 | 1.555 |
+| tt_125 | 15.925 | 1.560 |
+| ss_m40 | 11.377 | 1.555 |
+| ss_27 | 13.633 | 1.557 |
+| ss_125 | 16.680 | 1.560 |
+| ff_m40 | 10.440 | 1.555 |
+| ff_27 | 12.451 | 1.557 |
+| ff_125 | 15.201 | 1.559 |
+| sf_m40 | 11.327 | 1.555 |
+| sf_27 | 13.550 | 1.557 |
+| sf_125 | 16.551 | 1.560 |
+| fs_m40 | 10.502 | 1.555 |
+| fs_27 | 12.546 | 1.557 |
+| fs_125 | 15.345 | 1.559 |
+
+All in Ohm. The difference is the same at every corner to 0.4%, because the
 extraction is one, at Magic's nominal values, with no temperature coefficient
 and no res corner on the wiring.
 
@@ -241,6 +272,10 @@ The bounds and the margins left by run B are listed in the table below.
 | passarray_16_ron | 32.7 Ohm | 65.8 Ohm | 38.779 to 62.180 Ohm | 5.8% |
 | passarray_32_ron | 16.4 Ohm | 33.0 Ohm | 19.460 to 31.161 Ohm | 5.9% |
 | passarray_64_ron | 8.40 Ohm | 16.8 Ohm | 9.7974 to 15.648 Ohm | 7.4% |
+| passarray_60_ron | 9.39 Ohm | 18.4 Ohm | 10.4401 to 16.6804 Ohm (run R60) | 9.3% |
+
+passarray_60's bounds are its own spread in run R60, widened by 10% and
+rounded outward to 3 significant figures.
 
 A factor of 2 still fails at every corner both ways. Half the fingers gives at
 least 77.6, 38.9 and 19.6 Ohm (max 65.8, 33.0, 16.8). Twice the fingers gives
@@ -270,6 +305,11 @@ passarray_64.mag 35b3562c..., pass_finger.mag ba2fa396... Verdict PARTIAL
 three arrays (pex with 504, 1243 and 3121 resistors of wiring), and spec
 passes 31 of 31 rows, each pass array row at 15 of 15 corners. lvs stands
 OPEN on the six guard pieces only (their row in signoff/pending).
+
+Runs of passarray_60, after `make layout` and `tclsh cells/pass_schematics.tcl`
+with sizing/sizes.tcl at 60 fingers:
+- R60, 10:03:04: `signoff sim signoff/library.toml passarray_ron`, 15 corners, before its row was written.
+- S60, 10:03:38 to 10:06:36: `signoff run signoff/library.toml --only drc,lvs,pex,spec -v`. drc, lvs and pex pass for passarray_60 (2866 resistors of wiring), and spec passes 32 of 32 rows, passarray_60_ron at 15 of 15 corners, 10.4401 to 16.68 Ohm.
 
 Other runs, same date, in /work/main unless named:
 - S1, 07:03:47: `signoff sim signoff/library.toml passarray_ron --corner tt_27 --schematic`.
