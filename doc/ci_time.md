@@ -20,8 +20,9 @@ The table lists every recorded `make test`.
 | 5 | 8 | 225: the above, and ladder_ratio, mirror_ratio, pair_offset at 15 corners and on 40 mismatch samples each | 47 s | 3.1 min | `time make test`, 2026-12-24 |
 | 9 | 8 | 225: the same benches as issue 5 | 88 s | 5.3 min | `time bash .ci/run` on a clean clone with an empty HOME, 2026-12-24 |
 | 10 | 8 | 225: the same benches; signoff also judges 113 pair cells in drc, lvs and pex | 224 s | 8.7 min | `time bash .ci/run` on a clean clone with an empty HOME, 2026-12-24 |
+| 11 | 8 | 331: signoff's 225, make check-gmid's 90 (the gm/Id tables rerun and compared), and 16 of the sizing runner's tests; the study's own runs (60 body-bias, 180 pass-width) are not in make test | 285 s | 11.1 min | `time bash .ci/run` on a clean clone with an empty HOME, 2026-12-24 |
 
 On 2 cores the CPU time of issue 9 projects to about 2.7 minutes of wall
-time, and that of issue 10 to about 4.4 minutes, if the runs share both
-cores fully. Of issue 10's time, signoff's DRC of the library and its pairs
+time, that of issue 10 to about 4.4 minutes and that of issue 11 to about
+5.6 minutes, if the runs share both cores fully. Of issue 10's time, signoff's DRC of the library and its pairs
 takes 162 s, most of it one Magic pass over the flattened library.
