@@ -1,6 +1,7 @@
-# Tcl package index of rostercells: the rule table, the drawing helpers, the
-# .mag reader, the leaf cells and the tilers. Loaded in Magic (layouts) and in
-# tclsh (argument checks, the ring check).
+#---------------------------------------------------------------
+# pkgIndex.tcl --- package index of rostercells
+#---------------------------------------------------------------
+# Loaded in Magic for layouts and in tclsh for the checks.
 package ifneeded rostercells 0.1 [list apply {dir {
     foreach f {rules.tcl draw.tcl mag.tcl frame.tcl wire.tcl} {
         source [file join $dir $f]

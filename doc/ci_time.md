@@ -24,5 +24,6 @@ The table lists every recorded `make test`.
 
 On 2 cores the CPU time of issue 9 projects to about 2.7 minutes of wall
 time, that of issue 10 to about 4.4 minutes and that of issue 11 to about
-5.6 minutes, if the runs share both cores fully. Of issue 10's time, signoff's DRC of the library and its pairs
-takes 162 s, most of it one Magic pass over the flattened library.
+5.6 minutes, if the runs share both cores fully. Of issue 10's time,
+signoff's DRC of the library and its pairs takes 162 s, most of it one
+Magic pass over the flattened library.
