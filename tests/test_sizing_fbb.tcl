@@ -95,7 +95,7 @@ t::check "fbb geometry: interior and end fingers, the source found by its net" {
     t::expect_equal [sizing::fbb::total 4 1.0 2.0] 6.0 "total of 4"
 }
 t::check "fbb geometry: a zero source area fails (R20)" {
-    t::must_fail {line 5: no positive as} { sizing::fbb::geometry [file join $fx fbb_zero_area.spice] }
+    t::must_fail {line 7: no positive as} { sizing::fbb::geometry [file join $fx fbb_zero_area.spice] }
 }
 t::check "fbb geometry: a missing netlist fails" {
     t::must_fail {no extracted netlist} { sizing::fbb::geometry [file join $fx no_such.spice] }

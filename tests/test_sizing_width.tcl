@@ -146,7 +146,7 @@ t::check "width: a third kind of finger fails" {
     width_expect_in "3 kinds" [width_error {passwidth::finger_kinds [file join $width_cases width_three_kinds.spice]}]
 }
 t::check "width: a finger other than 10 by 0.5 um fails" {
-    width_expect_in "line 3" [width_error {passwidth::finger_kinds [file join $width_cases width_short_finger.spice]}]
+    width_expect_in "line 5" [width_error {passwidth::finger_kinds [file join $width_cases width_short_finger.spice]}]
 }
 t::check "width: the model holds two end fingers and N - 2 inner ones" {
     set k [passwidth::finger_kinds [file join $t::root cells passarray_16.spice]]

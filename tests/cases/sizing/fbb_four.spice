@@ -1,4 +1,6 @@
-* Test input: four fingers as Magic names their nets, one turned
+*---------------------------------------------------------------
+* fbb_four.spice --- four fingers as Magic names their nets, one turned
+*---------------------------------------------------------------
 .subckt passarray_4 D G S B VSS
 X0 S__a G__a D__a B__a sky130_fd_pr__pfet_g5v0d10v5 ad=1.4 pd=10.28 as=2.65 ps=20.53 w=10 l=0.5
 X1 D__b G__b S__b B__b sky130_fd_pr__pfet_g5v0d10v5 ad=1.4 pd=10.28 as=1.4 ps=10.28 w=10 l=0.5

@@ -1,4 +1,6 @@
-* runner test: ngspice leaves with exit code 3
+*---------------------------------------------------------------
+* sizing_run_exit.sp --- ngspice leaves with exit code 3
+*---------------------------------------------------------------
 V1 a 0 1
 R1 a 0 1k
 .control

@@ -1,4 +1,6 @@
-* runner test: a run that never ends
+*---------------------------------------------------------------
+* sizing_run_loop.sp --- a run that never ends
+*---------------------------------------------------------------
 V1 a 0 1
 R1 a 0 1k
 .control

@@ -1,4 +1,6 @@
-* runner test: a value of a vector that does not exist
+*---------------------------------------------------------------
+* sizing_run_novector.sp --- a value of a vector that does not exist
+*---------------------------------------------------------------
 V1 a 0 1
 R1 a 0 1k
 .control

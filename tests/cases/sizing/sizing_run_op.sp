@@ -1,4 +1,6 @@
-* runner test: nfet_g5v0d10v5 operating point
+*---------------------------------------------------------------
+* sizing_run_op.sp --- nfet_g5v0d10v5 operating point
+*---------------------------------------------------------------
 .param vg = @VG@
 XM1 d g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1
 Vd d 0 1.5

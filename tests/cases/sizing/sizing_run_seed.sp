@@ -1,4 +1,6 @@
-* runner test: a random parameter under the corner's fixed seed
+*---------------------------------------------------------------
+* sizing_run_seed.sp --- a random parameter under the corner's fixed seed
+*---------------------------------------------------------------
 .param r = agauss(0, 1, 1)
 V1 a 0 1
 R1 a 0 {1k*(1+0.1*r)}

@@ -1,4 +1,6 @@
-* runner test: a run that prints no value
+*---------------------------------------------------------------
+* sizing_run_silent.sp --- a run that prints no value
+*---------------------------------------------------------------
 V1 a 0 1
 R1 a 0 1k
 .control

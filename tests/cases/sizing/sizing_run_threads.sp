@@ -1,4 +1,6 @@
-* runner test: a deck that asks for four threads
+*---------------------------------------------------------------
+* sizing_run_threads.sp --- a deck that asks for four threads
+*---------------------------------------------------------------
 V1 a 0 1
 R1 a 0 1k
 .control
