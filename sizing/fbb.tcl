@@ -8,6 +8,7 @@
 # build/sizing/fbb/leakage.svg; the runs go in build/sizing/fbb/.
 
 source [file join [file dirname [file normalize [info script]]] lib ngspice.tcl]
+source [file join [file dirname [file normalize [info script]]] lib plot.tcl]
 
 namespace eval sizing::fbb {
     variable root      [file normalize [file join [file dirname [info script]] ..]]
@@ -686,42 +687,18 @@ proc sizing::fbb::plot {rows corners path {n 32}} {
     variable vins
     variable limit_na
     set curves [curves $rows $corners $vins]
-    set x0 70; set y0 20; set width 560; set height 360
-    set lo -4.0; set hi 5.0
-    set svg "<svg xmlns='http://www.w3.org/2000/svg' width='680' height='440' font-family='sans-serif' font-size='11'>\n"
-    append svg "<rect x='$x0' y='$y0' width='$width' height='$height' fill='white' stroke='black'/>\n"
-    for {set d $lo} {$d <= $hi} {set d [expr {$d + 1}]} {
-        set y [expr {$y0 + $height * ($hi - $d) / ($hi - $lo)}]
-        append svg "<line x1='$x0' y1='$y' x2='[expr {$x0 + $width}]' y2='$y' stroke='#ddd'/>"
-        append svg "<text x='[expr {$x0 - 6}]' y='[expr {$y + 4}]' text-anchor='end'>1e[expr {int($d)}]</text>\n"
-    }
-    for {set mvx 0} {$mvx <= 700} {incr mvx 100} {
-        set x [expr {$x0 + $width * $mvx / 700.0}]
-        append svg "<text x='$x' y='[expr {$y0 + $height + 16}]' text-anchor='middle'>$mvx</text>\n"
-    }
-    append svg "<text x='[expr {$x0 + $width / 2}]' y='[expr {$y0 + $height + 34}]' text-anchor='middle'>body below source (mV)</text>\n"
-    append svg "<text x='16' y='[expr {$y0 + $height / 2}]' transform='rotate(-90 16 [expr {$y0 + $height / 2}])' text-anchor='middle'>total of $n fingers (nA)</text>\n"
-    set ylim [expr {$y0 + $height * ($hi - log10($limit_na)) / ($hi - $lo)}]
-    append svg "<line x1='$x0' y1='$ylim' x2='[expr {$x0 + $width}]' y2='$ylim' stroke='red' stroke-dasharray='4 3'/>\n"
-    set k 0
+    set series [list [list "limit $limit_na nA" #d00000 "4 3" [list [list 0 $limit_na] [list 700 $limit_na]]]]
     foreach key {{ff_125 4.5} {ss_125 3.3} {fs_27 4.5} {tt_27 3.3} {fs_m40 4.5}} colour {#d62728 #ff7f0e #9467bd #2ca02c #1f77b4} {
         if {![dict exists $curves $key]} continue
-        set coords {}
+        set points {}
         foreach p [dict get $curves $key] {
             set v [total $n [lindex $p 1] [lindex $p 2]]
-            if {$v <= 0} continue
-            set v [expr {max($lo, min($hi, log10($v)))}]
-            lappend coords "[format %.1f [expr {$x0 + $width * [lindex $p 0] / 700.0}]],[format %.1f [expr {$y0 + $height * ($hi - $v) / ($hi - $lo)}]]"
+            if {$v > 0} { lappend points [list [lindex $p 0] $v] }
         }
-        append svg "<polyline fill='none' stroke='$colour' stroke-width='1.5' points='[join $coords { }]'/>\n"
-        append svg "<text x='[expr {$x0 + 10}]' y='[expr {$y0 + 16 + 14 * $k}]' fill='$colour'>[lindex $key 0], VIN [lindex $key 1] V</text>\n"
-        incr k
+        lappend series [list "[lindex $key 0], VIN [lindex $key 1] V" $colour "" $points]
     }
-    append svg "</svg>\n"
-    file mkdir [file dirname $path]
-    set fh [open $path w]
-    puts -nonewline $fh $svg
-    close $fh
+    plot::svg $path "Body leakage of $n pass fingers" "junction and vertical PNP, worst corners" \
+        "body below source (mV)" "total (nA)" $series 1
 }
 
 #---------------------------------------------------------------
