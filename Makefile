@@ -13,7 +13,8 @@ MAGIC       := timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC)
 # Targets named like folders (layout, ...) must be phony, or make calls them
 # up to date and builds nothing.
 .PHONY: all layout test tests signoff signoff-library signoff-ldo pending clean relock check-taps check-rings gds extract \
-        gmid check-gmid plots sizing-fbb sizing-width
+        gmid check-gmid plots sizing-fbb sizing-width sizes sizing-core sizing-amp sizing-detect \
+        sizing-bias sizing-comp sizing-ii
 
 all: layout gds extract signoff
 
@@ -61,7 +62,7 @@ check-taps: layout
 check-rings: layout
 	tclsh lib/rostercells/check/ring.tcl --all build/mag
 
-# gm/Id tables of the 5 V devices (sizing/gmid/), committed: 90 ngspice runs.
+# gm/Id tables of the 5 V devices (sizing/gmid/), committed: 120 ngspice runs.
 gmid:
 	tclsh sizing/gmid.tcl tables
 
@@ -83,6 +84,26 @@ sizing-fbb: extract
 sizing-width: layout
 	tclsh sizing/pass_width.tcl -workers 8 -bias 0.235
 	tclsh sizing/make_sizes.tcl -bias 0.235
+
+# sizes.tcl from make_sizes' design table and the studies' choice files.
+sizes:
+	tclsh sizing/make_sizes.tcl -bias 0.235
+
+# Sizing II: one study a block, each writing its CSV files under sizing/.
+# comp and detect choose plates, so sizes follows them; the rest check.
+sizing-comp:
+	tclsh sizing/comp.tcl -workers 8
+sizing-detect:
+	tclsh sizing/detect.tcl -workers 8
+sizing-amp:
+	tclsh sizing/amp.tcl -workers 8
+sizing-bias:
+	tclsh sizing/bias.tcl -workers 8
+sizing-core:
+	tclsh sizing/core.tcl -workers 8
+sizing-ii: sizing-comp sizing-detect
+	$(MAKE) sizes
+	$(MAKE) sizing-amp sizing-bias sizing-core
 
 test: tests check-taps check-rings check-gmid signoff pending
 

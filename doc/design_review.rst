@@ -36,7 +36,10 @@ The table lists each finding in the order of the review.
      - First inverter current-starved (1.5 uA at most at rest), trip point
        referred to VREF by a replica; trip points sized at 15 corners and
        both VIN; binding row detectors_idle.
-     - Not built yet: ldo:spec:detectors_idle.
+     - Sizing II (issue 12): replica-referenced pairs at 1 uA, trips with
+       3 sigma inside their window at 15 corners and both VIN, both idle
+       at every settled sizing point (Sizing: undershoot and overshoot
+       detectors, run D3); not built yet: ldo:spec:detectors_idle.
    * - R2
      - Phase margin read from wrapped phase passes a three-pole loop whose
        true margin is -19.4 deg.
@@ -61,14 +64,19 @@ The table lists each finding in the order of the review.
      - high
      - Both ends of the gate range checked in sizing at the corners that
        bound them; DC gain at least 60 dB at every corner.
-     - Not built yet: ldo:spec:dropout, ldo:spec:line_reg.
+     - Sizing II (issue 12): a telescopic amplifier holds PG at 3.89 V
+       (ff 125 C, 4.5 V, 100 uA) and 1.38 V (sf 125 C, 3.3 V, 10 mA), gain
+       at least 60.59 dB (Sizing: error amplifier, run F); not built yet:
+       ldo:spec:dropout, ldo:spec:line_reg.
    * - R5
      - The divider's pole near 1.2 MHz sits beside the 1.4 MHz crossover
        and costs about 49 deg.
      - high
      - Feed-forward mim_unit plates across the ladder's upper part, present
        in the loop bench.
-     - Not built yet: ldo:spec:phase_margin.
+     - Sizing II (issue 12): 4 Miller and 1 feed-forward plates, least
+       hand margin at least 55 deg, compared once with an ac loop
+       (Sizing: compensation); not built yet: ldo:spec:phase_margin.
    * - R6
      - An ideal sink on VOUT with VIN at 0 drives VOUT to -46 V at the
        start-up operating point.
@@ -100,7 +108,8 @@ The table lists each finding in the order of the review.
      - medium
      - DC gain at least 60 dB; 25 mV of the budget left unallocated.
      - Library rows of the ladder, mirror and pair mismatch, bounded from
-       the budget (issue 5); not built yet: ldo:spec:vout,
+       the budget (issue 5); the budget filled in by Sizing II (Sizing: the
+       LDO core, section 5); not built yet: ldo:spec:vout,
        ldo:spec:vout_mc.
    * - R11
      - Detectors that pull the pass gate to a rail make VOUT cycle (0.32 us
@@ -109,7 +118,10 @@ The table lists each finding in the order of the review.
      - Each detector delivers a bounded charge or a proportional boost from
        VFB; no limit cycle at 0, 100 uA and 10 mA at every corner with a
        3 sigma trip shift.
-     - Not built yet: ldo:spec:undershoot, ldo:spec:ripple.
+     - Sizing II (issue 12): each detector kicks PG through one plate, a
+       bounded charge under the gate swing, with a slow release (Sizing:
+       undershoot and overshoot detectors, section 6); the absence of a
+       limit cycle is not shown yet: ldo:spec:undershoot, ldo:spec:ripple.
    * - R12
      - A cycling VOUT (37 pulses in 10 us) passes undershoot, overshoot,
        phase margin and detectors_idle.
@@ -125,7 +137,9 @@ The table lists each finding in the order of the review.
      - Tool row with an own stand-in that scales every body by the card's
        polynomial; quiescent budget with the factor.
      - The simulator's behaviour is shown in the xres_segment resistance
-       report (Temperature); not built yet: sizing:restemp.
+       report (Temperature); the stand-in sizing/lib/restemp.tcl, built and
+       run on the bias study (Sizing: bias, body-bias generator, divider and
+       quiescent current); sizing:restemp stays a tool row.
    * - R14
      - About 94 min of CPU before extraction; the plan named 120 minutes
        against the statement's 60.
@@ -201,7 +215,8 @@ The table lists each finding in the order of the review.
      - high
      - Budget set at that corner; the stand-in uses each corner's sheet
        resistance.
-     - Not built yet: ldo:spec:iq, sizing:restemp.
+     - Sizing II (issue 12): at most 22.7 uA with the stand-in at ff 125 C
+       (Sizing: the LDO core, section 5.2); not built yet: ldo:spec:iq.
    * - R23
      - Two substrate-tapped cells extract one substrate net where a typed
        pair schematic has two ports.
@@ -230,14 +245,17 @@ The table lists each finding in the order of the review.
        undershoot margins are a few mV.
      - medium
      - The stand-in also reruns load_step and startup at -40 and 125 C.
-     - Not built yet: sizing:restemp.
+     - The stand-in takes any netlist (restemp::scale); the benches it must
+       rerun are not built yet: sizing:restemp.
    * - Case 1
      - Mismatch of about 25 mV moves a detector's trip point out of its
        40 mV window, and only vout_mc ran mismatch samples.
      - high
      - Trip points sized with the 3 sigma mismatch shift; detectors_idle,
        undershoot and overshoot also run on 40 fixed-seed samples.
-     - Locked rows (relock of issue 9); not built yet:
+     - Locked rows (relock of issue 9); trips with 3 sigma of 40 samples
+       (6 to 7 mV) inside the window, least inner margin 7.8 mV (Sizing:
+       undershoot and overshoot detectors, run D3); not built yet:
        ldo:spec:detectors_idle_mc, ldo:spec:undershoot_mc,
        ldo:spec:overshoot_mc.
 

@@ -11,7 +11,7 @@ namespace eval gmid {
     variable tables  [file join $::here gmid]
     variable runs    [file join [file dirname $::here] build sizing gmid]
     variable width   10
-    variable lengths {0.5 1 2}
+    variable lengths {0.5 1 2 4}
     variable vgs_max 3.3
     variable vgs_step 0.025
     variable targets {10 15}
@@ -349,7 +349,6 @@ proc gmid::plots {outdir} {
     variable lengths
     variable devices
     file mkdir $outdir
-    set colors {0.5 #1f77b4 1 #d62728 2 #2ca02c}
     set made {}
     foreach device [dict keys $devices] {
         set files [lsort [glob -nocomplain -directory $tables ${device}_*.csv]]
@@ -377,7 +376,7 @@ proc gmid::plots {outdir} {
                         if {$log && [dict get $r $y] <= 0} continue
                         lappend points [list [dict get $r $x] [dict get $r $y]]
                     }
-                    lappend series [list "L $l um, $corner" [dict get $colors $l] $dash $points]
+                    lappend series [list "L $l um, $corner" [color $l] $dash $points]
                 }
             }
             set xlabel [expr {$x eq "vgs_V" ? "|vgs| (V)" : "gm/Id (1/V)"}]
@@ -389,6 +388,16 @@ proc gmid::plots {outdir} {
         }
     }
     puts "plots: [join $made { }]"
+}
+
+# One colour a length, in the order of the length list
+proc gmid::color {l} {
+    variable lengths
+    set palette {#1f77b4 #d62728 #2ca02c #9467bd #ff7f0e #8c564b}
+    set k [lsearch -exact -real $lengths $l]
+    if {$k < 0} { error "gmid: length $l is not in the length list {$lengths}" }
+    if {$k >= [llength $palette]} { error "gmid: no plot colour for length $l, the palette holds [llength $palette]" }
+    return [lindex $palette $k]
 }
 
 # The vgs of the gm/Id peak at length L: curves against gm/Id start there

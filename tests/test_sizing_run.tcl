@@ -187,3 +187,34 @@ t::check "sizing: a missing ngspice fails" {
     t::expect_equal $rc 1 "return code ($msg)"
     sizing_expect_in "ngspice is not installed" $msg
 }
+
+#---------------------------------------------------------------
+# Logs
+#---------------------------------------------------------------
+
+t::check "sizing: a singular matrix that source stepping gets past is no fault" {
+    t::expect_equal [sizing::fault [sizing::slurp [file join $sizing_cases sizing_run_stepped.out]]] "" fault
+}
+t::check "sizing: a singular matrix with no stepping completed voids the run" {
+    sizing_expect_in "singular matrix" [sizing::fault [sizing::slurp [file join $sizing_cases sizing_run_singular.out]]]
+}
+t::check "sizing: a singular matrix after the stepping completed voids the run" {
+    set text "Note: Source stepping completed\nWarning: singular matrix:  check node x1\n@ v = 1"
+    sizing_expect_in "singular matrix" [sizing::fault $text]
+}
+t::check "sizing: an error line voids the run though the stepping completed" {
+    set text "Note: Starting dynamic gmin stepping\nError: 3.0e+155, 2 out of range for ^\nNote: Dynamic gmin stepping completed"
+    sizing_expect_in "out of range" [sizing::fault $text]
+}
+t::check "sizing: a resistor body's range error that gmin stepping gets past is no fault" {
+    set text "Note: Starting dynamic gmin stepping\nError: 2.72617e+198, 2 out of range for ^\n    in line b.xldo.xcore.xrd_3.brbody\nNote: Dynamic gmin stepping completed\n@ v = 1"
+    t::expect_equal [sizing::fault $text] "" fault
+}
+t::check "sizing: a resistor body's range error with no completion voids the run" {
+    set text "Error: 2.72617e+198, 2 out of range for ^\n    in line b.xldo.xcore.xrd_3.brbody\n@ v = 1"
+    sizing_expect_in "out of range" [sizing::fault $text]
+}
+t::check "sizing: a range error on another line voids the run" {
+    set text "Error: 2.7e+198, 2 out of range for ^\n    in line b.xbench.bsrc\nNote: Dynamic gmin stepping completed"
+    sizing_expect_in "out of range" [sizing::fault $text]
+}

@@ -12,8 +12,9 @@ namespace eval sizing {
 #---------------------------------------------------------------
 
 # Model header of a corner, as signoff writes it
-#   PROCESS tt ss ff sf fs; RES and CAP typical, high or low
-proc sizing::corner_header {process temp {res typical} {cap typical}} {
+#   PROCESS tt ss ff sf fs; RES and CAP typical, high or low; SEED a
+#   mismatch sample (1, 2, ...), or empty for none
+proc sizing::corner_header {process temp {res typical} {cap typical} {seed ""}} {
     variable pdk
     if {$process ni {tt ss ff sf fs}} { error "sizing: process '$process' is not tt ss ff sf fs" }
     if {![regexp {^[-+]?[0-9]+(\.[0-9]*)?$} $temp]} { error "sizing: temperature '$temp' is not a number" }
@@ -22,8 +23,9 @@ proc sizing::corner_header {process temp {res typical} {cap typical}} {
     }
     set dir [file join $pdk sky130A libs.tech combined]
     if {![file isdirectory $dir]} { error "sizing: no models under $dir" }
-    set out "* $process, $temp C, res $res, cap $cap\n"
-    foreach p {MC_MM_SWITCH MC_PR_SWITCH} { append out ".param $p=0\n" }
+    if {$seed ne "" && (![string is integer -strict $seed] || $seed < 1)} { error "sizing: seed '$seed' is not a sample number (1, 2, ...)" }
+    set out "* $process, $temp C, res $res, cap $cap[expr {$seed eq "" ? "" : ", mismatch sample $seed"}]\n"
+    append out ".param MC_MM_SWITCH=[expr {$seed eq "" ? 0 : 1}]\n.param MC_PR_SWITCH=0\n"
     foreach p {corner_factor process_mc_factor mismatch_factor} { append out ".param $p=1\n" }
     # Parameter files name the typical case nom, rescap files typical
     set pres [expr {$res eq "typical" ? "nom" : $res}]
@@ -47,7 +49,7 @@ proc sizing::corner_header {process temp {res typical} {cap typical}} {
         if {![file readable $path]} { error "sizing: no model file $path" }
         append out ".include $path\n"
     }
-    append out ".option seed=1\n.temp $temp\n"
+    append out ".option seed=[expr {$seed eq "" ? 1 : $seed}]\n.temp $temp\n"
     return $out
 }
 
@@ -63,9 +65,9 @@ proc sizing::corners {} {
 }
 
 # Model header of a named corner of the list (tt_27, ss_125, ...)
-proc sizing::corner {name} {
+proc sizing::corner {name {seed ""}} {
     foreach c [corners] {
-        if {[lindex $c 0] eq $name} { return [corner_header {*}[lrange $c 1 end]] }
+        if {[lindex $c 0] eq $name} { return [corner_header {*}[lrange $c 1 end] $seed] }
     }
     error "sizing: corner '$name' is not one of the 15 ([join [lmap c [corners] {lindex $c 0}] { }])"
 }
@@ -138,18 +140,44 @@ proc sizing::run_all {jobs root {workers ""}} {
             if {![file readable [file join $dir $name.rc]]} { error "sizing: $deck left no exit code" }
             set rc [string trim [slurp [file join $dir $name.rc]]]
             set text [slurp [file join $dir $name.out]]
-            set bad [regexp -line -inline {^\s*Error.*|^\s*ERROR.*|.*(singular matrix|Timestep too small|simulation\(s\) aborted|simulation aborted|iteration limit reached|No Convergence).*} $text]
+            set bad [fault $text]
             if {$rc ne "0"} {
-                set why [expr {[llength $bad] ? "'[string trim [lindex $bad 0]]'" : [join [lrange [split $text \n] end-5 end] { | }]}]
+                set why [expr {$bad ne "" ? "'$bad'" : [join [lrange [split $text \n] end-5 end] { | }]}]
                 error "sizing: $deck: ngspice exit $rc[expr {$rc eq "124" ? " (timed out)" : ""}]: $why"
             }
-            if {[llength $bad]} {
-                error "sizing: $deck: ngspice printed '[string trim [lindex $bad 0]]'"
+            if {$bad ne ""} {
+                error "sizing: $deck: ngspice printed '$bad'"
             }
             dict set out $name $text
         }
     }
     return $out
+}
+
+# The first line of an ngspice log that voids the run, or empty
+# A singular matrix met during gmin or source stepping is the stepping's
+# own business when the stepping then completes, and so is a range error
+# in a res_xhigh_po body's expression (the card's voltage term, at the
+# far voltages a step visits); without that line either voids the run.
+proc sizing::fault {text} {
+    set pending ""
+    set lines [split $text \n]
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set line [string trim [lindex $lines $i]]
+        set next [string trim [lindex $lines [expr {$i + 1}]]]
+        if {[regexp {^Error: .* out of range for } $line] && [regexp {^in line b\.\S*brbody$} $next]} {
+            if {$pending eq ""} { set pending $line }
+            incr i
+            continue
+        }
+        if {[regexp {^(Error|ERROR)} $line]
+            || [regexp {Timestep too small|simulation\(s\) aborted|simulation aborted|iteration limit reached|No Convergence} $line]} {
+            return $line
+        }
+        if {[regexp {stepping completed|Transient op finished successfully} $line] && $pending ne ""} { set pending "" }
+        if {[regexp {singular matrix} $line] && $pending eq ""} { set pending $line }
+    }
+    return $pending
 }
 
 # TEXT with one ngspice thread: the line goes in after .control when missing
