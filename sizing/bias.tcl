@@ -327,8 +327,8 @@ proc sizing::bias::spread_hand {sizes mm vout} {
 }
 
 # 3 sigma of the body bias in mV from mismatch, by hand, at ROW (figures
-# of a nominal run): the unit current's mirrors MP0 to MPN (2:1) and MNB
-# to MF (1:2), the bias amplifier's offset on VREF, and RB and RF
+# of a nominal run): RF, the sink's resistors RFS, RX and RB, MB5 against
+# its copy MF, and the bias amplifier's offset on VREF
 proc sizing::bias::body_hand {sizes row mm} {
     variable avt
     variable vref
@@ -336,13 +336,18 @@ proc sizing::bias::body_hand {sizes row mm} {
     set area [expr {$unit_w_um * $unit_l_um}]
     set n [expr {[dict get $avt n] / sqrt($area) * 1e-3}]
     set p [expr {[dict get $avt p] / sqrt($area) * 1e-3}]
+    set segment [expr {$res_w_um * $res_seg_l_um}]
+    # RB and RX enter the sink's current with the weight RX / (RB + RX)
+    set weight [expr {double($bias_cas_segments) / ($bias_cas_segments + $bias_r_segments)}]
+    set vcn [expr {$vref * (1.0 + double($bias_cas_segments) / $bias_r_segments)}]
     set terms [dict create]
-    dict set terms p_mirror [expr {[dict get $row mp0_gmid] * $p * sqrt(1.0 / $bias_master_n + 1.0)}]
-    dict set terms n_mirror [expr {[dict get $row mnb_gmid] * $n * sqrt(1.0 + 1.0 / $fbb_sink_n)}]
+    dict set terms rf [expr {$mm / sqrt($res_w_um * $fbb_rf_l_um)}]
+    dict set terms rfs [expr {$mm / sqrt($segment * ($bias_cas_segments + $bias_r_segments))}]
+    dict set terms rx [expr {$weight * $mm / sqrt($segment * $bias_cas_segments)}]
+    dict set terms rb [expr {$weight * $mm / sqrt($segment * $bias_r_segments)}]
+    dict set terms sink [expr {$n * sqrt(1.0 / $bias_master_n + 1.0 / $fbb_sink_n) / $vcn}]
     set offset [expr {sqrt(2.0 / $bias_amp_n) * hypot($n, $p * [dict get $row mb3_gmid] / [dict get $row mb1_gmid])}]
     dict set terms amplifier [expr {$offset / $vref}]
-    dict set terms rb [expr {$mm / sqrt($res_w_um * $res_seg_l_um * $bias_r_segments)}]
-    dict set terms rf [expr {$mm / sqrt($res_w_um * $fbb_rf_l_um)}]
     set sum 0.0
     dict for {k v} $terms { set sum [expr {$sum + $v * $v}] }
     dict set terms total [expr {sqrt($sum)}]

@@ -189,8 +189,7 @@ t::check "bias summary: every committed limit holds, the body bias with 3 sigma 
     t::expect_equal [llength [lsearch -all -regexp [lmap row $bias_summary {dict get $row check}] {^bias_mv_.*3sigma$}]] 2 "3 sigma rows"
     t::expect_equal $limits 15 "limits checked"
 }
-t::miss "bias hand: the body bias's 3 sigma by hand follows the copied sink" \
-    "body_hand still sums the two unit mirrors of the old sink, 42.4 mV against 6.05 mV for the copy of MB5" {
+t::check "bias hand: the body bias's 3 sigma by hand follows the copied sink" {
     # RF 0.621%, RFS 0.256%, RX and RB 0.2 x 0.573% and 0.2 x 0.286%,
     # MB5 to MF 2.05 mV / 1.5 V, amplifier 0.377%: 0.793%, 6.05 mV at 254.46 mV
     set row [sizing::bias::figures [sizing::bias::parse [bias_output bias_op.out] bias_op.sp]]

@@ -202,10 +202,8 @@ simulated, 13% over the hand figure. A sigma from 40 samples carries about
 by hand. Without RF and the amplifier, MF / RB is 0.387% by hand and 0.387%
 in the samples.
 
-The study's own hand figure in sizing/bias/summary.csv
-(bias_mv_three_sigma_hand, 42.37 mV) is not this one. sizing::bias::body_hand
-still sums the two unit mirrors of S1's sink, so it is stale. It is a listed
-miss in tests/test_sizing_bias.tcl (section 7).
+sizing::bias::body_hand sums the same terms, and run S3 writes
+6.052 mV as bias_mv_three_sigma_hand in sizing/bias/summary.csv.
 
 ### 2.4 Hand check
 
@@ -473,8 +471,8 @@ sizing/sizes.tcl was changed by this study.
 
 ## 7. Tests
 
-tests/test_sizing_bias.tcl holds 26 cases and one listed miss, and
-tests/test_restemp.tcl 18 cases. Both pass (run T2). The bias tests cover
+tests/test_sizing_bias.tcl holds 27 cases and tests/test_restemp.tcl 18
+cases. Both pass (runs T2 and T3). The bias tests cover
 the meters (every VIN line metered, an unknown section, a VIN line in the
 divider, no pass array), VREF on a drain, reading a run (garbled and missing
 values, VIN less the load at -1 nA and 100.1 uA, an unmetered current of
@@ -483,9 +481,9 @@ the split, VREF at -100.1 nA, the spread just past its limit, every worst
 pick in both orders, the divider's hand figure, the PNP reading and the
 committed summary, in which every limit must pass, the body bias with
 3 sigma included. The test inputs bias_op.out, bias_garbled.out and
-bias_short.out are S2's output at tt_27, VIN 3.3 V, no load. The listed miss
-is the study's hand figure for the body bias's 3 sigma, which still models
-S1's mirrors (section 2.3). The listed miss of S1, the body bias with
+bias_short.out are S2's output at tt_27, VIN 3.3 V, no load. The hand
+figure for the body bias's 3 sigma, a listed miss while body_hand still
+modelled S1's mirrors, now passes at 6.05 mV. The listed miss of S1, the body bias with
 3 sigma of mismatch, passes in S2 and was taken off the list. The restemp
 tests cover the card, the sheet resistances, the factor at 25 C and at
 three hand points, every wrapper form, a line without l, a continued line,
@@ -497,6 +495,10 @@ section 5.3.
 
 All runs were on 2026-12-24 (UTC), ngspice-45, on a shared 8-core machine.
 
+- S3, 15:20 UTC: `tclsh sizing/bias.tcl -workers 6`, 234 ngspice runs in
+  96 s, after body_hand was rewritten for the copied sink; every figure of
+  S2 came out the same, and only bias_mv_three_sigma_hand changed (6.052 mV).
+- T3, after S3: `tclsh tests/run.tcl sizing_bias`, 27 passed, 0 failed.
 - S2, finished 14:55:39: `tclsh sizing/bias.tcl -workers 5`, 234 ngspice
   runs in 117 s wall. It wrote every CSV in sizing/bias/, and every figure
   of this report comes from it. Two closed-loop points of
