@@ -21,7 +21,6 @@ namespace eval sizing::comp {
     # Device terms read at every point
     variable params     {gm gds gmbs cgg cgd cgdo cgso cgbo capbd}
     variable pass_path  xldo.xpass
-    variable pass_model sky130_fd_pr__pfet_g5v0d10v5
     variable vfb_gates  {ME1 MU1 MO1}
 
     # Plate counts tried
@@ -87,17 +86,7 @@ proc sizing::comp::job {corner vin load} {
 # Control lines printing "@ pass.PARAM = sum over the fingers"
 proc sizing::comp::print_pass {fingers params} {
     variable pass_path
-    variable pass_model
-    set out ""
-    foreach p $params {
-        set terms {}
-        for {set i 1} {$i <= $fingers} {incr i} {
-            lappend terms "@m.$pass_path.xm$i.m$pass_model\[$p\]"
-        }
-        append out "let op_sum = [join $terms { + }]\n"
-        append out "echo \"@ pass.$p = \$&op_sum\"\n"
-    }
-    return $out
+    return [circuit::sum_lines pass p $fingers $params [list apply {{path i} {return "$path.xm$i"}} $pass_path]]
 }
 
 # Nodes, divider and plate figures (loop_deck prints the currents)

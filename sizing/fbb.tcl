@@ -9,6 +9,7 @@
 
 source [file join [file dirname [file normalize [info script]]] lib ngspice.tcl]
 source [file join [file dirname [file normalize [info script]]] lib plot.tcl]
+source [file join [file dirname [file normalize [info script]]] lib table.tcl]
 
 namespace eval sizing::fbb {
     variable root      [file normalize [file join [file dirname [info script]] ..]]
@@ -381,41 +382,12 @@ proc sizing::fbb::sink {rows n corners vins {limit ""}} {
 #---------------------------------------------------------------
 
 proc sizing::fbb::write_csv {path header rows note} {
-    file mkdir [file dirname $path]
-    set fh [open $path w]
-    puts $fh "# $note"
-    puts $fh [join $header ,]
-    foreach row $rows { puts $fh [join $row ,] }
-    close $fh
+    table::write $path $header $rows $note
 }
 
-# Rows of a CSV as dicts keyed by its header; a short, long or non-numeric
-# row fails, naming the file and line. Text columns are listed in TEXT.
+# Rows of a CSV as dicts keyed by its header (table::read)
 proc sizing::fbb::read_csv {path {text {corner}}} {
-    if {![file readable $path]} { error "fbb: no file $path" }
-    set header ""
-    set rows {}
-    set lineno 0
-    foreach line [split [sizing::slurp $path] \n] {
-        incr lineno
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        set fields [split $line ,]
-        if {$header eq ""} { set header $fields; continue }
-        if {[llength $fields] != [llength $header]} {
-            error "fbb: $path line $lineno: [llength $fields] fields, the header has [llength $header]"
-        }
-        set row [dict create]
-        foreach key $header value $fields {
-            if {$key ni $text && ![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-                error "fbb: $path line $lineno: $key '$value' is not a number"
-            }
-            dict set row $key $value
-        }
-        lappend rows $row
-    }
-    if {$header eq ""} { error "fbb: $path holds no header" }
-    return $rows
+    return [table::read $path $text]
 }
 
 # Leakage rows of the committed table, as pick takes them

@@ -239,23 +239,32 @@ proc circuit::devices {sizes} {
     return $circuit::placed
 }
 
+# Control lines printing "@ LABEL.PARAM = sum over N fingers" of the
+# device whose fingers are PATH.x<name>_1 ... (or PATH.xm1 ... for the pass
+# array, given as name "m" and no suffix): FINGER maps i to the instance
+proc circuit::sum_lines {label kind fingers params finger} {
+    variable models
+    set model [dict get $models $kind]
+    set out ""
+    foreach p $params {
+        set terms {}
+        for {set i 1} {$i <= $fingers} {incr i} {
+            lappend terms "@m.[{*}$finger $i].m$model\[$p\]"
+        }
+        append out "let op_sum = [join $terms { + }]\n"
+        append out "echo \"@ $label.$p = \$&op_sum\"\n"
+    }
+    return $out
+}
+
 # Control lines printing "@ NAME.PARAM = sum over its fingers" for each
 # core device and PARAM (gm gds id cgg ...); PATH is the core's instance
 # path, as xldo.xcore
 proc circuit::print_ops {sizes path params} {
-    variable models
     set out ""
     foreach dev [devices $sizes] {
         lassign $dev name kind n
-        set model [dict get $models $kind]
-        foreach p $params {
-            set terms {}
-            for {set i 1} {$i <= $n} {incr i} {
-                lappend terms "@m.$path.x[string tolower $name]_$i.m$model\[$p\]"
-            }
-            append out "let op_sum = [join $terms { + }]\n"
-            append out "echo \"@ $name.$p = \$&op_sum\"\n"
-        }
+        append out [sum_lines $name $kind $n $params [list apply {{path name i} {return "$path.x[string tolower $name]_$i"}} $path $name]]
     }
     return $out
 }
