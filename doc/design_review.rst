@@ -137,8 +137,9 @@ The table lists each finding in the order of the review.
        3 sigma trip shift.
      - Sizing II (issue 12): each detector kicks PG through one plate, a
        bounded charge under the gate swing, with a slow release (Sizing:
-       undershoot and overshoot detectors, section 6); the absence of a
-       limit cycle is not shown yet: ldo:spec:undershoot, ldo:spec:ripple.
+       undershoot and overshoot detectors, section 6); VOUT keeps
+       oscillating with no load, and undershoot and overshoot fail on the
+       schematic: ldo:spec:undershoot, ldo:spec:ripple.
    * - R12
      - A cycling VOUT (37 pulses in 10 us) passes undershoot, overshoot,
        phase margin and detectors_idle.

@@ -7,9 +7,11 @@ signoff on the schematic. Every binding row of those benches (vout, vout_mc,
 dropout, iq, line_reg, phase_margin, vref_load, detectors_idle and
 detectors_idle_mc) is met at every corner and mismatch sample. The stretch
 row pm_no_load is missed: with no load but the divider the loop has about
-0 deg of margin (section 6). Line and load regulation are 0.40 mV and
-0.74 mV at worst, against the paper's measured 13 mV (3.3 to 4.5 V) and
-16 mV (100 uA to 200 mA), which are context only.
+0 deg of margin (section 6). Undershoot and overshoot fail on this
+schematic, at the typical corner too, because the detectors act too late to
+hold VOUT's extreme. Line and load regulation are 0.40 mV and 0.74 mV at
+worst, against the paper's measured 13 mV (3.3 to 4.5 V) and 16 mV (100 uA
+to 200 mA), which are context only.
 
 ## 1. Schematic
 
@@ -379,7 +381,8 @@ crossover below the pole instead. Neither is built: pm_no_load is a stretch
 row, no binding row runs the loop at no load, and the dc rows at no load
 (iq, vref_load, detectors_idle) are operating points, which the loop's
 margin does not move. The no-load case stays a known weakness of this
-schematic.
+schematic. With no load VOUT does not settle and keeps oscillating, at the
+typical corner among others, so the load must be at least 100 uA.
 
 ## 7. Runs
 

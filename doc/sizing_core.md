@@ -193,7 +193,7 @@ points, and each change below answers one of them.
 | VUNDER's gain at rest up to 2.1 V/V at 125 C from the pull-down's leakage | two weak pull-downs in series, strong pull-up | D3 |
 | body bias 3 sigma 42.6 mV from two unit mirrors | the sink a copy of MB5 on its own resistors | S2 |
 | closed-loop ops converging on false points (VFB at -4.7 kV, KCL broken) | loop_deck tries rshunt, source stepping and a transient op in turn, and circuit::converged rejects what is left | K1 |
-| EA tail of 4 uA: first load-step runs on the sizing netlist gave 200 mV of undershoot at tt 27 C | tail 8 uA (16 units) | not a row yet |
+| EA tail of 4 uA: first load-step runs on the sizing netlist gave 200 mV of undershoot at tt 27 C | tail 8 uA (16 units); undershoot still fails with it | not a row yet |
 
 The load-step runs behind the last line were made with a scratch deck that
 is not kept; they are a pointer for the next issue, not a figure of this
